@@ -1,14 +1,19 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function gain cmrr offset ac loop ssf startup thd supply noise
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout KLAYOUT_HOME=$(CURDIR)/build/klayout
 
-.PHONY: setup typical test unit signoff pending
+.PHONY: setup layout typical test unit signoff pending cmrr_200 crossings startup_ramps
 
 setup:
 	@bash scripts/setup.sh
 
+layout: setup
+	@mkdir -p build/gds build/klayout
+	$(KLAYOUT_ENV) klayout -zz -r layout/gm_core.py
+
 # the whole amplifier at tt, every bench once, nominal devices
 # signoff sim drops a row's vicm points when --samples 0 is given, so offset names them again
-typical: setup
+typical: layout
 	@for bench in $(BENCHES); do \
 	  extra=""; [ $$bench = offset ] && extra="--at vicm=0.3,0.45"; \
 	  signoff sim signoff/bulsia.toml $$bench --corner tt --samples 0 $$extra || exit 1; \
@@ -17,7 +22,7 @@ typical: setup
 unit: setup
 	python3 -m pytest -q -p no:cacheprovider tests
 
-signoff: setup
+signoff: layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 pending:
@@ -25,3 +30,7 @@ pending:
 	@cat signoff/pending
 
 test: unit signoff pending
+
+# runs outside CI, recorded in doc/design_notes.rst
+cmrr_200: layout
+	signoff sim signoff/bulsia.toml cmrr --corner slow_cold --samples 200 --out build/runs/cmrr_200

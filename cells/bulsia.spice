@@ -1,4 +1,6 @@
 .include gm_core.spice
+.include summer.spice
+.include bias.spice
 
 .subckt bulsia vdd vss en inp inn vref out
 xcore vdd vss inp inn out vref sa sb vbp vbn vbc gm_core

@@ -12,7 +12,4 @@ xr1i n8 fb vss rppd w=1u l=77.6u
 
 * r2
 xr2 fb vref vss rppd w=1u l=77.6u
-
-* wire load, estimate
-cfb fb vss 20f
 .ends divider

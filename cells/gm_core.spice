@@ -1,3 +1,6 @@
+.include ssf.spice
+.include divider.spice
+
 .subckt gm_core vdd vss inp inn out vref sa sb vbp vbn vbc
 * input cell: on to sa, op to sb
 xin vdd vss inp inn sb sa vbp vbn vbc ssf

@@ -27,10 +27,4 @@ xmln mln xn vss vss sg13_lv_nmos w=6u l=2.7u ng=2 $ same as mf, copies its curre
 xr1 vap van vss rppd w=1u l=77.6u $ 20k unit, two in parallel
 xr2 vap van vss rppd w=1u l=77.6u $ 20k unit, two in parallel
 
-* wire load estimates
-cvap vap vss 25f $ wire estimate
-cvan van vss 25f $ wire estimate
-cxp xp vss 15f $ wire estimate
-cxn xn vss 15f $ wire estimate
-
 .ends ssf
