@@ -15,6 +15,7 @@ NMOS = "sg13_lv_nmos"
 HALVES = (("vap", "xp"), ("van", "xn"))
 MODES = (("inphase", 0), ("antiphase", 180))
 CELLS = ("in", "out")
+TERMINALS = {"c": 2, "r": 2, "l": 2, "d": 2, "v": 2, "i": 2, "e": 4, "g": 4, "m": 4}
 
 
 class MeasureError(Exception):
@@ -31,18 +32,6 @@ def logical_lines(text):
     return lines
 
 
-def subckt_body(text, name):
-    lines = logical_lines(text)
-    start = None
-    for index, line in enumerate(lines):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name:
-            start = index
-        elif start is not None and words and words[0].lower() == ".ends":
-            return lines[start], lines[start + 1:index]
-    raise MeasureError(f"no subcircuit {name} in the netlist")
-
-
 def instance_nodes(words):
     nodes = []
     for word in words[1:]:
@@ -52,45 +41,108 @@ def instance_nodes(words):
     return nodes[:-1], nodes[-1] if nodes else ""
 
 
-def probe_ssf(text):
-    """Return an ssf_probe subcircuit: ssf with each MF gate moved to its own port."""
-    header, body = subckt_body(text, "ssf")
-    head_words = header.split()
-    ports = [word for word in head_words[2:] if "=" not in word]
-    for _, gate in HALVES:
-        if gate in ports:
-            raise MeasureError(f"{gate} is a port of ssf; the probe needs it internal")
-    def nmos_nodes(words):
+def subckts(text):
+    """Map each subcircuit name to (ports, body lines)."""
+    found = {}
+    current = None
+    for line in logical_lines(text):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            current = words[1].lower()
+            found[current] = ([word for word in words[2:] if "=" not in word], [])
+        elif words and words[0].lower() == ".ends":
+            current = None
+        elif current is not None:
+            found[current][1].append(line)
+    return found
+
+
+def flatten(text, top):
+    """Return the ports and the device lines of top, its own subcircuits expanded.
+
+    Inner nets and instances take the instance path joined by underscores (xin/vap becomes xin_vap),
+    as in the extracted netlist, so that schematic and layout are searched alike.
+    """
+    library = subckts(text)
+    if top not in library:
+        raise MeasureError(f"no subcircuit {top} in the netlist")
+    ports, _ = library[top]
+
+    def expand(name, mapping, prefix, depth):
+        if depth > 10:
+            raise MeasureError(f"subcircuit {name} nests too deep")
+        lines = []
+        for line in library[name][1]:
+            words = line.split()
+            if not words or words[0].startswith("*") or words[0].startswith("."):
+                continue
+            nodes, model = instance_nodes(words)
+            kind = words[0][0].lower()
+            if kind == "x" and model.lower() in library:
+                inner_ports = library[model.lower()][0]
+                if len(inner_ports) != len(nodes):
+                    raise MeasureError(f"{words[0]} has {len(nodes)} nodes, {model} has {len(inner_ports)} ports")
+                inner = {port: local(node, mapping, prefix) for port, node in zip(inner_ports, nodes)}
+                lines += expand(model.lower(), inner, prefix + [words[0]], depth + 1)
+                continue
+            if kind != "x":
+                if kind not in TERMINALS:
+                    raise MeasureError(f"unknown element {words[0]} in {name}")
+                nodes = words[1:1 + TERMINALS[kind]]
+            renamed = [local(node, mapping, prefix) for node in nodes]
+            name_out = "_".join([words[0]] + prefix) if prefix else words[0]
+            rest = words[1 + len(nodes):]
+            lines.append(" ".join([name_out] + renamed + rest))
+        return lines
+
+    def local(node, mapping, prefix):
+        if node in mapping:
+            return mapping[node]
+        if node == "0" or not prefix:
+            return node
+        return "_".join(prefix + [node])
+
+    return ports, expand(top, {port: port for port in ports}, [], 0)
+
+
+def probe_core(text, top="gm_core"):
+    """Return a gm_core_probe subcircuit: gm_core flat, with each MF gate moved to a port of its own.
+
+    MF is the nmos whose gate is a cell's x net and whose drain, or source (extraction may swap
+    them), is that cell's va net or the far end of a cascode on va.
+    """
+    ports, body = flatten(text, top)
+    parsed = [line.split() for line in body]
+
+    def nmos(words):
         if not words or words[0][0].lower() != "x":
             return None
         nodes, model = instance_nodes(words)
         return nodes if model.lower() == NMOS and len(nodes) == 4 else None
 
-    parsed = [line.split() for line in body]
-    found = [nmos_nodes(words) for words in parsed]
+    found = [nmos(words) for words in parsed]
     devices = [nodes for nodes in found if nodes]
-    # an mf drain is on va, or on the source of a cascode whose drain is on va
-    feeds = {va: {va} | {nodes[2] for nodes in devices if nodes[0] == va} for va, _ in HALVES}
-    moved = {gate: 0 for _, gate in HALVES}
-    out = []
-    for line, words, nodes in zip(body, parsed, found):
-        if nodes:
-            for va, x in HALVES:
-                if nodes[1] == x and nodes[0] in feeds[va]:
-                    words[2] = x + "_mf"
-                    moved[x] += 1
-            line = " ".join(words)
-        out.append(line)
-    for gate, count in moved.items():
-        if count == 0:
-            raise MeasureError(f"no MF device (nmos, gate {gate}, drain on va or under a cascode on va) found in ssf")
     probe_ports = []
-    for _, gate in HALVES:
-        probe_ports += [gate, gate + "_mf"]
-    params = [word for word in head_words[2:] if "=" in word]
-    lines = [" ".join([".subckt", "ssf_probe"] + ports + probe_ports + params)]
-    lines += out
-    lines.append(".ends ssf_probe")
+    for cell in CELLS:
+        for va, x in HALVES:
+            va_net, x_net = f"x{cell}_{va}", f"x{cell}_{x}"
+            if x_net in ports:
+                raise MeasureError(f"{x_net} is a port of {top}; the probe needs it internal")
+            feeds = {va_net}
+            for nodes in devices:
+                if va_net in (nodes[0], nodes[2]) and nodes[1] != x_net:
+                    feeds.add(nodes[2] if nodes[0] == va_net else nodes[0])
+            moved = 0
+            for words, nodes in zip(parsed, found):
+                if nodes and nodes[1] == x_net and (nodes[0] in feeds or nodes[2] in feeds):
+                    words[2] = x_net + "_mf"
+                    moved += 1
+            if moved == 0:
+                raise MeasureError(f"no MF device (nmos, gate {x_net}, drain on {va_net} or under a cascode on it) in {top}")
+            probe_ports += [x_net, x_net + "_mf"]
+    lines = [" ".join([".subckt", "gm_core_probe"] + ports + probe_ports)]
+    lines += [" ".join(words) for words in parsed]
+    lines.append(".ends gm_core_probe")
     return "\n".join(lines) + "\n"
 
 
@@ -200,12 +252,11 @@ def deck(header, netlist, probe_text, vdd, folder):
         f"vdd vdd 0 {vdd}",
         f"ven en_src 0 {vdd}",
         "ren en_src en 1k",
-        "xin vdd 0 inp inn sb sa vbp vbn vbc in_xp in_xp_mf in_xn in_xn_mf ssf_probe",
-        "xout vdd 0 fb vref_in sa sb vbp vbn vbc out_xp out_xp_mf out_xn out_xn_mf ssf_probe",
         "* the icf loop stays closed at dc and is opened above 1 khz, so fb is an ac ground",
+        "xcore vdd 0 inp inn out_divider vref_in sa sb vbp vbn vbc"
+        " in_xp in_xp_mf in_xn in_xn_mf out_xp out_xp_mf out_xn out_xn_mf gm_core_probe",
         "lopen out out_divider 1e3",
         "cground out_divider 0 1",
-        "xdiv out_divider fb vref_in 0 divider",
         "xsum vdd 0 en sa sb out vbn summer",
         "xbias vdd 0 en vbp vbn vbc bias",
         "cload out 0 2p",
@@ -239,11 +290,11 @@ def deck(header, netlist, probe_text, vdd, folder):
     # closed-loop estimate, input cell from its inputs, output cell from vref
     for mode, phase in MODES:
         lines += ["alter vp acmag=1", "alter vn acmag=1", f"alter vn acphase={phase}", sweep,
-                  "let re_h = real(v(xin.vap) / v(inp))", "let im_h = imag(v(xin.vap) / v(inp))",
+                  "let re_h = real(v(xcore.xin_vap) / v(inp))", "let im_h = imag(v(xcore.xin_vap) / v(inp))",
                   f"wrdata {folder}/h_in_{mode}.txt re_h im_h",
                   "alter vp acmag=0", "alter vn acmag=0"]
     lines += ["alter vref acmag=1", sweep,
-              "let re_h = real(v(xout.van) / v(vref_in))", "let im_h = imag(v(xout.van) / v(vref_in))",
+              "let re_h = real(v(xcore.xout_van) / v(vref_in))", "let im_h = imag(v(xcore.xout_van) / v(vref_in))",
               f"wrdata {folder}/h_out_inphase.txt re_h im_h",
               "echo probe_runs_done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -260,7 +311,7 @@ def main():
         return 2
     try:
         with open(netlist) as handle:
-            probe_text = probe_ssf(handle.read())
+            probe_text = probe_core(handle.read())
         path = os.path.join(folder, "ssf_loop.sp")
         with open(path, "w") as handle:
             handle.write(deck(header, netlist, probe_text, vdd, folder))

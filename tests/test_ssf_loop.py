@@ -19,29 +19,67 @@ def read_case(name):
 
 # netlist rewrite
 
+def mf_gates(text):
+    """Map each device line's name to its gate net."""
+    return {line.split()[0]: line.split()[2] for line in text.splitlines() if line.startswith("x")}
+
+
 def test_probe_moves_every_mf_gate_and_nothing_else():
-    text = ssf_loop.probe_ssf(read_case("ssf_probe_case.spice"))
+    text = ssf_loop.probe_core(read_case("gm_core_case.spice"))
     lines = text.splitlines()
-    assert lines[0].split()[:10] == [".subckt", "ssf_probe", "vdd", "vss", "inp", "inn", "op", "on", "vbp", "vbn"]
-    assert lines[0].split()[10:] == ["xp", "xp_mf", "xn", "xn_mf"]
-    mf = [line for line in lines if line.startswith("xmf_")]
-    assert len(mf) == 3
-    assert all(line.split()[2] in ("xp_mf", "xn_mf") for line in mf)
-    assert [line for line in lines if line.startswith("xml_p")][0].split()[2] == "xp"
-    assert [line for line in lines if line.startswith("xml_n")][0].split()[2] == "xn"
-    assert [line for line in lines if line.startswith("xms_p")][0].split()[1] == "xp"
-    assert lines[-1] == ".ends ssf_probe"
+    assert lines[0].split()[:13] == [".subckt", "gm_core_probe", "vdd", "vss", "inp", "inn", "out", "vref",
+                                     "sa", "sb", "vbp", "vbn", "vbc"]
+    assert lines[0].split()[13:] == ["xin_xp", "xin_xp_mf", "xin_xn", "xin_xn_mf",
+                                     "xout_xp", "xout_xp_mf", "xout_xn", "xout_xn_mf"]
+    gates = mf_gates(text)
+    for cell in ("xin", "xout"):
+        for side in ("p", "n"):
+            assert gates[f"xmf_{side}_{cell}"] == f"{cell}_x{side}_mf"
+            assert gates[f"xml_{side}_{cell}"] == f"{cell}_x{side}"
+            assert gates[f"xmfc_{side}_{cell}"] == "vbc"
+    assert sum(gate.endswith("_mf") for gate in gates.values()) == 4
+    assert lines[-1] == ".ends gm_core_probe"
+
+
+def test_probe_keeps_the_cell_wiring():
+    lines = {line.split()[0]: line.split() for line in ssf_loop.probe_core(read_case("gm_core_case.spice")).splitlines()}
+    assert lines["xmd_p_xout"][1:4] == ["xout_xp", "fb", "xout_vap"]
+    assert lines["xmd_n_xout"][2] == "vref"
+    assert lines["xmlc_p_xin"][1] == "sa" and lines["xmlc_n_xin"][1] == "sb"
+    assert lines["xmlc_p_xout"][1] == "sb" and lines["xmlc_n_xout"][1] == "sa"
+    assert lines["cwire_xin"][1:3] == ["xin_vap", "vss"]
+    assert lines["xr1_xdiv"][1:3] == ["out", "fb"]
+
+
+def test_probe_finds_mf_in_a_flat_extracted_core():
+    text = ssf_loop.probe_core(read_case("gm_core_flat_case.spice"))
+    gates = mf_gates(text)
+    assert [gates[name] for name in ("x6", "x13", "x20", "x27")] == ["xin_xp_mf", "xin_xn_mf", "xout_xp_mf", "xout_xn_mf"]
+    assert [gates[name] for name in ("x7", "x14", "x21", "x28")] == ["xin_xp", "xin_xn", "xout_xp", "xout_xn"]
+    assert "c1 xin_xp vss 3.1f" in text.splitlines()
+
+
+def test_probe_finds_mf_without_a_cascode():
+    text = read_case("gm_core_case.spice").replace("xmf_n mfn xn", "xmf_n van xn")
+    gates = mf_gates(ssf_loop.probe_core(text))
+    assert gates["xmf_n_xin"] == "xin_xn_mf" and gates["xmf_n_xout"] == "xout_xn_mf"
 
 
 def test_probe_fails_without_mf():
-    text = read_case("ssf_probe_case.spice").replace("xmf_n van", "xmf_n vdd")
+    text = read_case("gm_core_flat_case.spice").replace("x27 vss xout_xn a_13_14#", "x27 vss xout_xn a_99#")
     with pytest.raises(ssf_loop.MeasureError):
-        ssf_loop.probe_ssf(text)
+        ssf_loop.probe_core(text)
 
 
-def test_probe_fails_without_ssf():
+def test_probe_fails_without_gm_core():
     with pytest.raises(ssf_loop.MeasureError):
-        ssf_loop.probe_ssf(".subckt other a b\nr1 a b 1k\n.ends other\n")
+        ssf_loop.probe_core(".subckt other a b\nr1 a b 1k\n.ends other\n")
+
+
+def test_probe_fails_on_a_port_count_mismatch():
+    text = read_case("gm_core_case.spice").replace("xdiv out fb vref vss divider", "xdiv out fb vref divider")
+    with pytest.raises(ssf_loop.MeasureError):
+        ssf_loop.probe_core(text)
 
 
 # tian return ratio on a unilateral loop with a known answer
@@ -145,11 +183,3 @@ def test_missing_environment_fails(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
     assert ssf_loop.main() != 0
-
-
-def test_probe_finds_mf_under_a_cascode():
-    lines = ssf_loop.probe_ssf(read_case("ssf_cascode_case.spice")).splitlines()
-    by_name = {line.split()[0]: line.split() for line in lines if line.startswith("x")}
-    assert by_name["xmf_p"][2] == "xp_mf" and by_name["xmf_n"][2] == "xn_mf"
-    assert by_name["xml_p"][2] == "xp" and by_name["xml_n"][2] == "xn"
-    assert by_name["xmfc_p"][2] == "vbc" and by_name["xmlc_p"][2] == "vbc"
