@@ -1,8 +1,11 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function gain cmrr offset ac loop ssf startup thd supply noise
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout KLAYOUT_HOME=$(CURDIR)/build/klayout
 
-.PHONY: setup layout typical test unit signoff pending cmrr_200 crossings startup_ramps
+.PHONY: setup layout rules picture typical test unit signoff pending cmrr_200 crossings startup_ramps
 
 setup:
 	@bash scripts/setup.sh
@@ -10,6 +13,13 @@ setup:
 layout: setup
 	@mkdir -p build/gds build/klayout
 	$(KLAYOUT_ENV) klayout -zz -r layout/gm_core.py
+
+# signoff drops the figures of a command bench that reads no netlist, so the rule figures gate here too
+rules: layout
+	python3 layout/rules.py --check
+
+picture: layout
+	python3 layout/picture.py
 
 # the whole amplifier at tt, every bench once, nominal devices
 # signoff sim drops a row's vicm points when --samples 0 is given, so offset names them again
@@ -29,7 +39,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: unit signoff pending
+test: unit rules signoff pending
 
 # runs outside CI, recorded in doc/design_notes.rst
 cmrr_200: layout
