@@ -3,6 +3,7 @@ export PDK_ROOT
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function gain cmrr offset ac loop ssf startup thd supply noise
+CROSSINGS := ss_cold_low_bcs,ff_hot_low,tt_bcs,tt_wcs
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout KLAYOUT_HOME=$(CURDIR)/build/klayout
 
 .PHONY: setup layout rules picture typical test unit signoff pending cmrr_200 crossings startup_ramps
@@ -44,3 +45,11 @@ test: unit rules signoff pending
 # runs outside CI, recorded in doc/design_notes.rst
 cmrr_200: layout
 	signoff sim signoff/bulsia.toml cmrr --corner slow_cold --samples 200 --out build/runs/cmrr_200
+
+# the supply row holds at tt alone, so at the crossings its figures are printed and not judged
+crossings: layout
+	signoff sim benches/crossings.toml function gain loop ac thd startup ssf --corner $(CROSSINGS) --out build/runs/crossings
+	-signoff sim benches/crossings.toml supply --corner $(CROSSINGS) --out build/runs/crossings/supply
+
+startup_ramps: layout
+	signoff sim benches/crossings.toml startup_ramp --corner tt,slow_cold,fast_hot,$(CROSSINGS) --out build/runs/startup_ramps

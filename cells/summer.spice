@@ -9,11 +9,12 @@ xmirror_b2 sb sa vdd vdd sg13_lv_pmos w=30u l=1.5u ng=2 $ matches the sa side, l
 * class-a output
 xdrive_1 out sb vdd vdd sg13_lv_pmos w=30u l=1.5u ng=2 $ mirror density, so sb rests at sa
 xdrive_2 out sb vdd vdd sg13_lv_pmos w=30u l=1.5u ng=2 $ pair gm 232 uS at ff 85 C
-xsink_1 out vbn vss vss sg13_lv_nmos w=16u l=4u ng=4 $ n unit, 8 uA
-xsink_2 out vbn vss vss sg13_lv_nmos w=16u l=4u ng=4 $ n unit, 8 uA
+xsink_1 out vbn nsink vss sg13_lv_nmos w=16u l=4u ng=4 $ n unit, 8 uA
+xsink_2 out vbn nsink vss sg13_lv_nmos w=16u l=4u ng=4 $ n unit, 8 uA
 
 * power-down, holds the output device off so that out rests at vref through the divider
 xoff sb en vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 $ minimum, leaks a few na into sb while enabled
+xsinkoff nsink en vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ 2 mv at 23 ua, stacks the sink so that its leakage no longer pulls out below vref
 
 * miller compensation
 xnull_1 sb comp vss rppd w=1u l=77.6u $ rppd unit, four give 5 kOhm near 1/gm

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who had no part in it and read only the requirements and the plan. They worked concrete cases through it at the worst corners and reported the faults they could show. A second reading of the plan later added DR-11. The cascodes that the first simulations called for (DR-12) changed the architecture, and that change was reviewed the same way, by a reviewer who read only the requirements, the plan and the change (DR-13, DR-14). Each finding below keeps its failing case, its severity, what was done and the bench or run that covers it. Runs marked outside CI are recorded in the design notes when they are made.
+The plan was reviewed before any circuit existed, by reviewers who had no part in it and read only the requirements and the plan. They worked concrete cases through it at the worst corners and reported the faults they could show. A second reading of the plan later added DR-11. The cascodes that the first simulations called for (DR-12) changed the architecture, and that change was reviewed the same way, by a reviewer who read only the requirements, the plan and the change (DR-13, DR-14). The first circuit was then reviewed on the schematic at its corners (RV-1 to RV-7). Each finding below keeps its failing case, its severity, what was done and the bench or run that covers it. Runs marked outside CI are recorded in the design notes when they are made.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
      - The follower-margin rows could not run once gm_core is drawn, because the MD-MF loop is inside the extracted cell and ssf is no longer a listed cell.
      - serious
      - The va and x nodes are named so that the extracted core keeps them as labels, and the ssf bench finds each MF by its terminals (drain on va, gate on x) rather than by instance name.
-     - ssf bench; its run on the extracted core is pending until the core is drawn
+     - ssf bench on the extracted core
    * - DR-7
      - The startup row read out at one instant with zero input. A dead bias leaves out at vref (0.3 V), inside the row. A half-on start-up or a ringing output also passes, and en is never stepped.
      - serious
@@ -80,5 +80,40 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
    * - DR-14
      - From the review of DR-12: at fast_hot the two cells at different common mode cost 1.37 % of gain (budget 1.0 %), and the input follower margin is 56.1° at slow_cold (budget 58°). Both rows hold with margin, so these are budget lines only.
      - minor
-     - None yet. The cause of the fast_hot spread is open and is taken up with the corners.
+     - None. The cause of the fast_hot spread was found later (RV-7).
      - gain bench at vicm 0.45 V; ssf bench and its four per-mode rows of the project's own
+   * - RV-1
+     - The input follower margin is 56.1° at slow_cold, in phase, on the schematic, 6° above the row before the drawn core adds its capacitance on va and x.
+     - serious
+     - The drawn va and x were kept to one trunk each beside the drivers (57 to 60 fF on va and 31 to 33 fF on x, extracted). On the extracted core the margin is 56.2° at slow_cold, so no resizing was needed.
+     - ssf bench on the extracted core (input_follower_margin and its two per-mode rows)
+   * - RV-2
+     - The cmrr row read 55.7 dB from 30 samples, with a 15 µV shift sigma against the 10 µV budget, which 30 samples leave uncertain by several dB.
+     - serious
+     - Settled by 200 samples on the extracted core: mean − 3σ is 54.6 dB (mean 87.3 dB, sigma 10.9 dB), and the input-referred shift sigma is 13.2 µV. The row holds, so the cause (MSU output conductance) was not changed. The 10 µV budget line stays missed.
+     - cmrr_200 (make target, outside CI), recorded in the design notes; cmrr row in CI
+   * - RV-3
+     - At slow_cold a 10 ms supply ramp with vref from 10 Ω stops with 'timestep too small' at about 5.66 ms, where the bias snaps on near 0.65 V of supply.
+     - serious
+     - The stop is a step-size failure at the bias's own turn-on, not a fault of vref. At ss, −40 C the beta multiplier regenerates in about 2 µs near 0.64 V of supply, and a step grown to several µs cannot follow it, with 10 Ω or 100 Ω. The ramp bench holds its step to 200 ns, and all 56 cases (four ramps, two vref sources, three corners and four crossings) complete and hold on the extracted core.
+     - startup_ramps (make target, outside CI), recorded in the design notes
+   * - RV-4
+     - With en low at fast_hot, out rests at 0.277 V, 23 mV below vref, because about 0.1 µA leaks from out.
+     - minor
+     - Fixed. The leakage was the output sink (66 nA a device at ff, 85 C with vbn at vss). An NMOS switch gated by en now stacks under the sink, and out rests at 0.30013 V at fast_hot and within 0.13 mV of vref at every corner and crossing.
+     - startup bench (out_disabled_v at every corner); startup_ramp rows in benches/crossings.toml
+   * - RV-5
+     - The supply current is 81 µA at slow_cold and 182 µA at fast_hot (124 µA at tt), and the specification limits it at tt only.
+     - minor
+     - Recorded per corner and crossing in the design notes. The model carries it per corner once it is built.
+     - supply bench at every corner; crossings
+   * - RV-6
+     - Input noise is 63 µVrms at tt, spread over MD, MS, MSU, the summer mirror, R, ML, MF and the divider, so no single change reaches the 40 µVrms stretch row.
+     - minor
+     - The per-device table is kept in the design notes. No change, the row is a stretch row.
+     - noise bench (stretch row)
+   * - RV-7
+     - DR-14's fast_hot gain spread between vicm 0.3 and 0.45 V (1.37 % against its 1.0 % line) had no known cause.
+     - minor
+     - Found: the short driver's output conductance at low VSD. At fast_hot and vicm 0.3 V the drivers sit at 0.19 to 0.23 V of VSD, where gds/gm is 0.8 to 1.2 %, against 0.5 % at 0.45 V, so the follower gain of the two cells no longer matches. No change, because a longer driver puts more gate capacitance on va and costs follower margin (the first driver, 160 µm by 1 µm, had 36°), and the row holds at +0.79 %.
+     - gain bench at vicm 0.3 and 0.45 V, every corner
