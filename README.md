@@ -61,7 +61,7 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with OSDI, KL
 | `make picture` | redraws doc/gm_core_layout.png from the built GDS |
 | `make cmrr_200`, `make crossings`, `make startup_ramps` | the runs outside CI: CMRR over 200 samples, the short benches at the four crossings, and start-up from four supply ramps with two vref sources at every corner and crossing; each writes to build/runs/ |
 
-One offset run (one mismatch sample, 20 µs transient of the whole amplifier) takes 1.5 s of one core. `signoff run signoff/bulsia.toml` took 183 s on 8 cores (19 CPU-minutes) with the extracted core, and `signoff run signoff/gm_core.toml` 20 s. CITIME
+One offset run (one mismatch sample, 20 µs transient of the whole amplifier) takes 1.5 s of one core. `signoff run signoff/bulsia.toml` took 183 s on 8 cores (19 CPU-minutes) with the extracted core, and `signoff run signoff/gm_core.toml` 20 s. The whole of CI (`bash .ci/run`) took 3 min 38 s on 8 cores (20 CPU-minutes) in a fresh clone with an empty HOME, so about 12 minutes are expected on 2 cores (estimated from the CPU time, not run).
 
 ## Layout of the repository
 
