@@ -9,10 +9,10 @@ DEFAULT_GDS = "build/gds/gm_core.gds"
 LAYER_MAP = os.path.join(os.environ.get("PDK_ROOT") or "/opt/pdk",
                          "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
-# SG13G2 Layout Rules, section 7.2 (LU.b)
+# SG13G2 Layout Rules, rule LU.b
 TIE_REACH_UM = 20.0
 
-# SG13G2 Layout Rules, sections 5.16, 5.17 and 5.25 (M1.e, Mn.e, M1.f, Mn.f, TM2.bR)
+# SG13G2 Layout Rules, rules M1.e, Mn.e, M1.f, Mn.f and TM2.bR
 # figure, layers, then width, parallel run and space in um
 WIDE_RULES = [
     ("m1_wide_space_violations", ["Metal1"], 0.3, 1.0, 0.22),
