@@ -33,15 +33,13 @@ run
 * a run that stops short is a failure of its case
 let tstop = mark[0] + 300u
 let tlast = time[length(time) - 1]
-let completed = 1
 if tlast < tstop - 1n
-  let completed = 0
   let stopped_ms = tlast * 1e3
   echo "simulation stopped at $&stopped_ms ms"
   echo "completed = 0"
   quit 1
 end
-echo "completed = $&completed"
+echo "completed = 1"
 
 let t_on = mark[0] + 100u
 let t_off = mark[0] + 155u
