@@ -6,7 +6,7 @@ BENCHES := function gain cmrr offset ac loop ssf startup thd supply noise
 CROSSINGS := ss_cold_low_bcs,ff_hot_low,tt_bcs,tt_wcs
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout KLAYOUT_HOME=$(CURDIR)/build/klayout
 
-.PHONY: setup layout rules picture typical test unit signoff pending cmrr_200 crossings startup_ramps
+.PHONY: setup layout rules picture typical test unit model_test model_records model_params signoff pending cmrr_200 crossings startup_ramps plots
 
 setup:
 	@bash scripts/setup.sh
@@ -36,11 +36,63 @@ unit: setup
 signoff: layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
+MODEL_BUILD ?= build/model
+MODEL_CASES := $(filter-out %/known.params,$(wildcard tests/cases/model/*.params))
+
+# every bad parameter file names its fatal message on a "# expect:" line
+model_test: setup
+	@mkdir -p $(MODEL_BUILD)
+	iverilog -g2012 -s bulsia_tb -o $(MODEL_BUILD)/bulsia_tb model/bulsia.sv model/tb/bulsia_tb.sv
+	vvp -n $(MODEL_BUILD)/bulsia_tb
+	@[ -n "$(MODEL_CASES)" ] || { echo "model_test: no bad parameter file in tests/cases/model"; exit 1; }
+	@for params in $(MODEL_CASES) tests/cases/model/absent.params; do \
+	  expect=$$(sed -n 's/^# expect: //p' $$params 2>/dev/null); \
+	  [ -n "$$expect" ] || expect="cannot open parameter file $$params"; \
+	  iverilog -g2012 -s steps_tb -P steps_tb.PARAMS="\"$$params\"" -o $(MODEL_BUILD)/steps_bad \
+	    model/bulsia.sv model/tb/steps_tb.sv || exit 1; \
+	  if vvp -n $(MODEL_BUILD)/steps_bad > $(MODEL_BUILD)/steps_bad.log 2>&1; then \
+	    echo "model_test: $$params was accepted"; exit 1; \
+	  fi; \
+	  grep -F "bulsia: " $(MODEL_BUILD)/steps_bad.log | grep -qF -- "$$expect" || { \
+	    echo "model_test: $$params did not fail with: $$expect"; cat $(MODEL_BUILD)/steps_bad.log; exit 1; }; \
+	  echo "model_test: refused $$params ($$expect)"; \
+	done
+
+# runs outside CI; MODEL_PARAMS holds one parameter file per corner, written by the comparison bench
+MODEL_PARAMS ?= model/params
+MODEL_RECORDS ?= build/runs/model_records
+
+model_records: setup
+	@mkdir -p $(MODEL_BUILD) $(MODEL_RECORDS)
+	@corners=""; \
+	for params in $(MODEL_PARAMS)/*.params; do \
+	  [ -f "$$params" ] || { echo "model_records: no parameter file in $(MODEL_PARAMS)"; exit 1; }; \
+	  corner=$$(basename $$params .params); corners="$$corners $$corner"; \
+	  echo "== model records $$corner"; \
+	  iverilog -g2012 -s transfer_tb -P transfer_tb.PARAMS="\"$$params\"" \
+	    -P transfer_tb.RECORD="\"$(MODEL_RECORDS)/transfer_$$corner\"" -o $(MODEL_BUILD)/transfer_$$corner \
+	    model/bulsia.sv model/tb/transfer_tb.sv || exit 1; \
+	  vvp -n $(MODEL_BUILD)/transfer_$$corner || exit 1; \
+	  iverilog -g2012 -s spectrum_tb -P spectrum_tb.PARAMS="\"$$params\"" \
+	    -P spectrum_tb.RECORD="\"$(MODEL_RECORDS)/spectrum_$$corner.txt\"" -o $(MODEL_BUILD)/spectrum_$$corner \
+	    model/bulsia.sv model/tb/spectrum_tb.sv || exit 1; \
+	  vvp -n $(MODEL_BUILD)/spectrum_$$corner || exit 1; \
+	done; \
+	python3 model/records.py $(MODEL_RECORDS) $$corners
+
+# regenerates the committed parameter files from the model bench at the three corners
+model_params: layout
+	signoff sim signoff/bulsia.toml model --corner tt,slow_cold,fast_hot --out build/runs/model
+	@mkdir -p model/params
+	@for corner in tt slow_cold fast_hot; do \
+	  cp build/runs/model/spec/model/$$corner/bulsia.params model/params/$$corner.params || exit 1; \
+	done
+
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: unit rules signoff pending
+test: unit model_test rules signoff pending
 
 # runs outside CI, recorded in doc/design_notes.rst
 cmrr_200: layout
@@ -53,3 +105,8 @@ crossings: layout
 
 startup_ramps: layout
 	signoff sim benches/crossings.toml startup_ramp --corner tt,slow_cold,fast_hot,$(CROSSINGS) --out build/runs/startup_ramps
+
+plots: layout model_records
+	@python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q matplotlib
+	python3 doc/plots.py
+	python3 doc/plots.py model

@@ -26,5 +26,10 @@ meas ac bw when gain_db=target fall=1
 let bw_mhz = bw / 1e6
 echo "bw_mhz = $&bw_mhz"
 echo "dc_gain_db = $&dc_db"
+
+* curves for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata closed_loop_gain.txt gain_db
 .endc
 .end

@@ -52,5 +52,10 @@ let ugf_mhz = ugf / 1e6
 echo "pm_deg = $&pm"
 echo "ugf_mhz = $&ugf_mhz"
 echo "t0_db = $&t0_db"
+
+* curves for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata icf_loop.txt tdb tph
 .endc
 .end

@@ -15,7 +15,7 @@ NMOS = "sg13_lv_nmos"
 HALVES = (("vap", "xp"), ("van", "xn"))
 MODES = (("inphase", 0), ("antiphase", 180))
 CELLS = ("in", "out")
-TERMINALS = {"c": 2, "r": 2, "l": 2, "d": 2, "v": 2, "i": 2, "e": 4, "g": 4, "m": 4}
+TERMINALS = {"b": 2, "c": 2, "r": 2, "l": 2, "d": 2, "v": 2, "i": 2, "e": 4, "g": 4, "m": 4}
 
 
 class MeasureError(Exception):

@@ -18,7 +18,7 @@ vref vref_src 0 0.3
 rref vref_src vref 100
 
 .control
-save out vdd#branch xdut.xbias.ndeg xdut.xbias.nfoot @n.xdut.xbias.xkick.nsg13_lv_nmos[ids]
+save out vdd vdd#branch xdut.xbias.ndeg xdut.xbias.nfoot @n.xdut.xbias.xkick.nsg13_lv_nmos[ids]
 tran 50n 400u uic
 
 * iref from the drop on the beta-multiplier resistor, settled value 140 us after re-enable
@@ -47,5 +47,10 @@ echo "idd_on_ua = $&idd_on_ua"
 echo "idd_off_ua = $&idd_off_ua"
 echo "iref_ratio = $&iref_ratio"
 echo "startup_branch_na = $&istart_na"
+
+* curves for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt v(out) v(vdd)
 .endc
 .end

@@ -70,6 +70,46 @@ Measurement code
 
 Gain, offset, THD, CMRR, bandwidth, loop margin, supply current and noise are computed by ngspice inside the decks. Each of these decks is also run by the tests on a stand-in amplifier with known figures (a known gain, offset, second harmonic, pole, common-mode gain, loop, supply current or resistor noise), in both signs or at two sizes, and on a missing or broken amplifier, which must fail. The follower-loop probe (benches/ssf_loop.py) has tests of its netlist rewrite on a hierarchical gm_core and on a flat one written as the extraction writes it (renumbered devices, drain and source swapped, wiring capacitors), of its return-ratio arithmetic on a loop with a known answer, of the margin of a two-pole loop, of the choice of the worse mode in both orders, and of missing and garbled simulation output. The rule script (layout/rules.py) is tested on small layouts that pass and fail each rule by 0.01 to 0.1 µm, with the worst tie distance listed first and last, and on missing, empty and garbled files. The startup and startup_ramp benches have no stand-in test: their figures are plain measurements of voltages and of the start-up device current at fixed times. The ramp bench's check for a run that stops short was tried at slow_cold on a 10 ms ramp with the step allowed to grow to 3, 10 and 20 µs: five of the six runs stopped with 'timestep too small', and signoff gave each no value, so none could pass.
 
+The model bench (benches/model_bench.py) is tested end to end on linear stand-ins for gm_core, summer and bias with known transconductances, divider, offset, common-mode term, loop and supply currents. It must give each back (the divider ratio and the transconductances within 0.1 %, the closed-loop pole within 2 % of a two-pole loop's), follow an unequal input cell into the model's gain, keep the sign of a negative offset, and fail on a swapped output cell and on a missing netlist. Its arithmetic is tested on raw currents with a known answer and on a single-pole loop, and its reading of ngspice output on empty, missing, garbled and error-marked lines, all of which must fail. The model's own testbench (model/tb/bulsia_tb.sv, ``make model_test``) checks the effect of each parameter on a known set and refuses eleven bad parameter files and a missing one. model/records.py is tested on synthetic sines with known harmonics and on lines of known gain, in both orders where it picks a worst, and on missing, headless and garbled records. doc/plots.py reads its curves with the same checks and is tested on small files.
+
+Real-number model
+-----------------
+
+model/bulsia.sv carries the closed-loop gain, the input offset, one dominant pole, a common-mode term, the output range and the supply current, and reads them from a parameter file. The model bench builds each from the blocks at the corner, through the netlist that signoff supplies, so on the extracted core:
+
+- The divider's two rppd ends on fb are moved to a net of their own, so the divider alone is driven from out (0.15 and 0.45 V) while the output cell takes fb from a source.
+- Each cell is driven by ±15 mV at its own common mode (the input cell at 0.3 V, the output cell at vref) with the other held balanced, out held at vref, and sb held at the level that the summer's mirror gives sa. The difference of the currents that the core sinks from sb and sa is 2·gm_in·vd − 2·gm_out·vf, so the loop settles where it is zero.
+- The ICF loop is opened at out as in the loop bench. T0 multiplies the gain by T0/(1 + T0), and the −3 dB frequency of T/(1 + T) is the model's pole.
+- The supply current is the sum of each block's own supply at the balanced point, and with en low and sb and out free.
+- The output range is that of the summer with sb driven from rail to rail and out loaded by the divider.
+
+gain_vv = gm_in/(gm_out·ratio)·T0/(1 + T0). The whole amplifier then runs the function bench's steps once, the model runs the same steps in Icarus, and the two gains are compared (``signoff run signoff/bulsia.toml``, bench model, extracted core): −0.038 % at tt, −0.042 % at slow_cold and +0.045 % at fast_hot against the ±0.5 % row. The model's pole (2.68 MHz at tt) agrees with the ac bench's −3 dB bandwidth (2.68 MHz), and its supply current (124.3 µA at tt) reads 0.8 % above the supply bench's 123.4 µA. The blocks run holds sb at the level of sa rather than where the loop sets it, which changes the output device's current; that cause was not separated from others.
+
+On nominal devices the two cells cancel each other's offset and common-mode response to below 1 nV, so the model's offset_v and cm_vv are systematic figures only. The offset sigma and the CMRR under mismatch stay figures of the offset and cmrr rows, and the datasheet says how to set them in a parameter file of one's own.
+
+The planted divider fault (below) was run through the model bench on a patched copy (``signoff sim signoff/bulsia.toml model --corner tt``, extracted core of the copy): the divider ratio read 0.11111 and the model's gain 8.966 V/V against 8.970 V/V from the transistors (−0.049 %), so the slip reaches the model through its block simulation.
+
+Planted faults
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - slip
+     - caught by (``signoff run``)
+   * - tests/faults/md_well_tie_open.patch (signoff/gm_core.toml)
+     - each driver's well tie placed without its via to the source strap
+     - LVS
+   * - tests/faults/divider_r1_bypass.patch
+     - the upper end of r1h on fb instead of n8, in the divider netlist and in the drawn core, so R1 has eight units
+     - function_typical: 8.970 V/V at tt
+   * - tests/faults/miller_cap_small.patch
+     - the Miller capacitor drawn 10 by 10 µm instead of 31.6 by 31.6 µm (about 0.15 pF)
+     - phase_margin: −2.3° at tt, −0.5° at slow_cold, −4.0° at fast_hot
+
+Figures of the two circuit faults come from ``signoff run signoff/bulsia.toml --only faults`` on a copy with the entries added, and the tt and slow_cold margins of the Miller fault from ``signoff sim signoff/bulsia.toml loop`` on the patched copy. The divider fault keeps LVS matched (``signoff run signoff/gm_core.toml`` on the patched copy), so it is a design slip and not a drawing error.
+
 Follower loop measurement
 -------------------------
 

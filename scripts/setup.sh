@@ -6,12 +6,14 @@ missing_apt=()
 command -v make >/dev/null || missing_apt+=(make)
 command -v ngspice >/dev/null || missing_apt+=(ngspice)
 command -v klayout >/dev/null || missing_apt+=(klayout)
+command -v iverilog >/dev/null || missing_apt+=(iverilog)
 if [ ${#missing_apt[@]} -gt 0 ]; then
   apt-get update -qq
   DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${missing_apt[@]}"
 fi
 
 python3 -c "import pytest" 2>/dev/null || python3 -m pip install -q pytest
+python3 -c "import numpy" 2>/dev/null || python3 -m pip install -q numpy
 python3 -c "import klayout.db, klayout.lay" 2>/dev/null || python3 -m pip install -q klayout
 
 fail=0
