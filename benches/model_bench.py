@@ -77,16 +77,9 @@ def operating_point(label, measures):
     return lines
 
 
-def blocks_deck(header, netlist, split):
-    """Each cell driven on its own, the divider alone, and each block's supply, with en high.
-
-    out, fb, sa and sb are held by sources, so the loop is open everywhere. sb follows sa so that
-    both cells' outputs see the drain level that the mirror gives them.
-    """
-    measures = [("d", "i(vmeas_sb) - i(vmeas_sa)"), ("fbdiv", "v(fb_div) - v(vref)"), ("sa", "v(sa)"),
-                ("core", "-i(vsup_core)"), ("sum", "-i(vsup_sum)"), ("bias", "-i(vsup_bias)")]
-    lines = [
-        "bulsia model, blocks driven one at a time",
+def fixture(header, netlist, split, core_outputs):
+    """Lines common to the block decks: each block on a supply of its own, fb and the inputs held."""
+    return [
         f".include {header}",
         f".include {netlist}",
         split,
@@ -95,16 +88,30 @@ def blocks_deck(header, netlist, split):
         "vsup_bias vdd_bias 0 {vdd}",
         "ven en 0 {vdd}",
         "xbias vdd_bias 0 en vbp vbn vbc bias",
-        "xcore vdd_core 0 inp inn out vref sa_core sb_core vbp vbn vbc fb fb_div gm_core_split",
-        "vmeas_sa sa sa_core 0",
-        "vmeas_sb sb sb_core 0",
+        f"xcore vdd_core 0 inp inn out vref {core_outputs} vbp vbn vbc fb fb_div gm_core_split",
         "xsum vdd_sum 0 en sa sb out vbn summer",
-        "esb sb 0 sa 0 1",
-        f"vout out 0 {VREF}",
         f"vref vref 0 {VREF}",
         f"vfb fb 0 {VREF}",
         f"vp inp 0 {VCM}",
         f"vn inn 0 {VCM}",
+    ]
+
+
+def blocks_deck(header, netlist, split):
+    """Each cell driven on its own, the divider alone, and each block's supply, with en high.
+
+    out, fb, sa and sb are held by sources, so the loop is open everywhere. sb follows sa so that
+    both cells' outputs see the drain level that the mirror gives them.
+    """
+    measures = [("d", "i(vmeas_sb) - i(vmeas_sa)"), ("fbdiv", "v(fb_div) - v(vref)"),
+                ("core", "-i(vsup_core)"), ("sum", "-i(vsup_sum)"), ("bias", "-i(vsup_bias)")]
+    lines = [
+        "bulsia model, blocks driven one at a time",
+        *fixture(header, netlist, split, "sa_core sb_core"),
+        "vmeas_sa sa sa_core 0",
+        "vmeas_sb sb sb_core 0",
+        "esb sb 0 sa 0 1",
+        f"vout out 0 {VREF}",
         ".control",
     ]
     steps = [
@@ -127,23 +134,10 @@ def summer_deck(header, netlist, split, vdd):
     """Output range with sb driven rail to rail and out loaded by the divider, then en low with sb free."""
     lines = [
         "bulsia model, output range and power-down",
-        f".include {header}",
-        f".include {netlist}",
-        split,
-        "vsup_core vdd_core 0 {vdd}",
-        "vsup_sum vdd_sum 0 {vdd}",
-        "vsup_bias vdd_bias 0 {vdd}",
-        "ven en 0 {vdd}",
-        "xbias vdd_bias 0 en vbp vbn vbc bias",
-        "xcore vdd_core 0 inp inn out vref sa sb vbp vbn vbc fb fb_div gm_core_split",
-        "xsum vdd_sum 0 en sa sb out vbn summer",
+        *fixture(header, netlist, split, "sa sb"),
         "cload out 0 2p",
         "vsb sb_src 0 0",
         "rhold sb_src sb 1",
-        f"vref vref 0 {VREF}",
-        f"vfb fb 0 {VREF}",
-        f"vp inp 0 {VCM}",
-        f"vn inn 0 {VCM}",
         ".control",
         "destroy all",
         f"dc vsb 0 {vdd:.4f} 0.005",
@@ -418,6 +412,7 @@ def main():
     print(f"idd_off_na = {parameters['idd_off_a'] * 1e9:.3f}")
     print(f"out_min_v = {parameters['out_min_v']:.4f}")
     print(f"out_max_v = {parameters['out_max_v']:.4f}")
+    print(f"out_off_v = {summer['out_off']:.5f}")
     return 0
 
 
