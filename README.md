@@ -25,7 +25,7 @@ bulsia is an indirect-current-feedback instrumentation amplifier for IHP SG13G2 
 
 ## Results
 
-Every figure below comes from the extracted layout of gm_core, simulated with summer and bias from their schematics, on nominal devices except where a row takes mismatch samples. The run is `signoff run signoff/bulsia.toml`, except the 200-sample CMRR, which is `make cmrr_200`. The model row compares the real-number model, with its parameters from block simulations in the same run, against a transient of the whole amplifier on the extracted core. tt is 1.2 V, 27 C; the worst of tt, slow_cold (ss, 1.14 V, −40 C, wcs passives) and fast_hot (ff, 1.26 V, 85 C, bcs passives) is given beside it.
+Every figure below comes from the extracted layout of gm_core, simulated with summer and bias from their schematics, on nominal devices except where a row takes mismatch samples. The run is `signoff run signoff/bulsia.toml` (verdict SIGNOFF PASS), except the 200-sample CMRR, which is `make cmrr_200`. The model row compares the real-number model, with its parameters from block simulations in the same run, against a transient of the whole amplifier on the extracted core. tt is 1.2 V, 27 C; the worst of tt, slow_cold (ss, 1.14 V, −40 C, wcs passives) and fast_hot (ff, 1.26 V, 85 C, bcs passives) is given beside it.
 
 | figure | tt | worst corner | limit |
 | --- | --- | --- | --- |
@@ -65,7 +65,7 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with OSDI, KL
 | `make picture` | redraws doc/gm_core_layout.png from the built GDS |
 | `make cmrr_200`, `make crossings`, `make startup_ramps` | the runs outside CI: CMRR over 200 samples, the short benches at the four crossings, and start-up from four supply ramps with two vref sources at every corner and crossing; each writes to build/runs/ |
 
-One offset run (one mismatch sample, 20 µs transient of the whole amplifier) takes 1.5 s of one core. `signoff run signoff/bulsia.toml` took 183 s on 8 cores (19 CPU-minutes) with the extracted core, and `signoff run signoff/gm_core.toml` 20 s. The whole of CI (`bash .ci/run`) took 3 min 38 s on 8 cores (20 CPU-minutes) in a fresh clone with an empty HOME, so about 12 minutes are expected on 2 cores (estimated from the CPU time, not run).
+One offset run (one mismatch sample, 20 µs transient of the whole amplifier) takes 1.5 s of one core. The model bench takes about 15 s of one core at each corner. The whole of CI (`bash .ci/run`, with `signoff run` on both configurations, the model bench and the two circuit faults) took 3 min 24 s on 8 cores (18 CPU-minutes) in a fresh clone with an empty HOME, so about 10 minutes are expected on 2 cores (estimated from the CPU time, not run).
 
 ## Layout of the repository
 
