@@ -373,3 +373,6 @@ Bias start on a slow supply ramp
 
 First layout of the core
    The first placement stood every device in one long row. It matched LVS at once, but the kit's DRC found Metal3 and Metal4 shapes below the minimum area and P units too far from an n-well tie (LU.a). The shapes were enlarged, tie strips were added to the P-unit well, and the transistors were compacted into a stack 72 µm wide beside the resistor array, which took the wiring capacitance of each va net from about 75 fF to about 58 fF.
+
+Model bench on a changed divider
+   The first model bench took the divider to be exactly two rppd units on fb and stopped with an error on a copy with the planted divider fault, where three units touch fb (``signoff sim signoff/bulsia.toml model --corner tt`` on the patched copy). A divider slip that the bench cannot measure would never reach the model. Fixed by moving every rppd on fb to the divider's own net, at least two. On the same copy the bench then read a ratio of 0.11111 and a model gain of 8.966 V/V against 8.970 V/V from the transistors, and the tests split a flat core with a third unit on fb.
