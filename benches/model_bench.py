@@ -6,6 +6,7 @@ with the other held balanced, the icf loop opened at out, the summer with sb dri
 own supply. The whole amplifier runs once, with the function bench's steps, only for the comparison.
 """
 
+import cmath
 import math
 import os
 import re
@@ -16,7 +17,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 
-from ssf_loop import MeasureError, flatten, phase_margin, read_columns, tian  # noqa: E402
+from ssf_loop import MeasureError, flatten, phase_margin, read_columns  # noqa: E402
 
 VCM = 0.3
 VCM_HIGH = 0.45
@@ -154,55 +155,16 @@ def summer_deck(header, netlist, split, vdd):
     return "\n".join(lines) + "\n"
 
 
-def loop_deck(header, netlist, folder):
-    """The icf loop opened at out by a series voltage and a shunt current probe."""
-    lines = [
-        "bulsia model, icf loop opened at out",
-        f".include {header}",
-        f".include {netlist}",
-        "vdd vdd 0 {vdd}",
-        "ven en 0 {vdd}",
-        "xcore vdd 0 inp inn out_core vref sa sb vbp vbn vbc gm_core",
-        "xsum vdd 0 en sa sb out vbn summer",
-        "xbias vdd 0 en vbp vbn vbc bias",
-        "cload out 0 2p",
-        "vprobe out_core out dc 0 ac 0",
-        "iprobe 0 out dc 0 ac 0",
-        f"vp inp 0 {VCM}",
-        f"vn inn 0 {VCM}",
-        f"vref vref 0 {VREF}",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=12",
-        "alter vprobe acmag=1",
-        "ac dec 40 10 1g",
-        "let re_v = real(v(out))",
-        "let im_v = imag(v(out))",
-        f"wrdata {folder}/loop_v.txt re_v im_v",
-        "alter vprobe acmag=0",
-        "alter iprobe acmag=1",
-        "ac dec 40 10 1g",
-        "let re_i = real(i(vprobe))",
-        "let im_i = imag(i(vprobe))",
-        f"wrdata {folder}/loop_i.txt re_i im_i",
-        'echo "raw loop_done = 1"',
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def function_deck(header, netlist):
-    """The function bench itself, with the cells that signoff supplies in place of its include."""
-    with open(os.path.join(ROOT, "benches", "function.sp")) as handle:
+def bench_deck(name, header, netlist):
+    """A deck of benches/ as it stands, with the cells that signoff supplies in place of its includes."""
+    with open(os.path.join(ROOT, "benches", name + ".sp")) as handle:
         lines = handle.read().splitlines()
     body = [line for line in lines[1:] if not line.lower().startswith(".include")]
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", top_level()] + body) + "\n"
 
 
-def run_ngspice(folder, name, text, marker):
-    """Run one deck and return its raw values; any error, missing marker or empty value fails."""
+def simulate(folder, name, text):
+    """Run one deck, keep its log, and return its output and exit code."""
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
         handle.write(text)
@@ -210,14 +172,24 @@ def run_ngspice(folder, name, text, marker):
     output = run.stdout + run.stderr
     with open(os.path.join(folder, name + ".log"), "w") as handle:
         handle.write(output)
-    return parse_raw(output, marker, f"{name}.log", run.returncode)
+    return output, run.returncode
 
 
-def parse_raw(output, marker, source, returncode=0):
+def check_run(output, source, returncode):
     if returncode != 0:
         raise MeasureError(f"ngspice failed (exit {returncode}), see {source}")
     if re.search(r"^\s*error", output, re.M | re.I) or "aborted" in output:
         raise MeasureError(f"ngspice reported an error, see {source}")
+
+
+def run_ngspice(folder, name, text, marker):
+    """Run one deck and return its raw values; any error, missing marker or empty value fails."""
+    output, returncode = simulate(folder, name, text)
+    return parse_raw(output, marker, f"{name}.log", returncode)
+
+
+def parse_raw(output, marker, source, returncode=0):
+    check_run(output, source, returncode)
     values = {}
     for line in output.splitlines():
         if not line.startswith("raw "):
@@ -295,11 +267,9 @@ def loop_parameters(frequencies, loop):
 
 
 def read_loop(folder):
-    frequencies, voltage = read_columns(os.path.join(folder, "loop_v.txt"), 2)
-    frequencies_i, current = read_columns(os.path.join(folder, "loop_i.txt"), 2)
-    if frequencies != frequencies_i:
-        raise MeasureError("the two loop runs have different frequencies")
-    return frequencies, [tian(complex(*b), complex(*c)) for b, c in zip(voltage, current)]
+    """The return ratio that the loop bench writes, as magnitude in dB and unwrapped phase in degrees."""
+    frequencies, rows = read_columns(os.path.join(folder, "icf_loop.txt"), 2)
+    return frequencies, [10 ** (db / 20) * cmath.exp(1j * math.radians(phase)) for db, phase in rows]
 
 
 def model_gain(cells, loop):
@@ -372,7 +342,8 @@ def main():
         # blocks on their own
         raw = run_ngspice(folder, "blocks", blocks_deck(header, netlist, split), "blocks_done")
         summer = run_ngspice(folder, "summer", summer_deck(header, netlist, split, vdd), "summer_done")
-        run_ngspice(folder, "loop", loop_deck(header, netlist, folder), "loop_done")
+        output, returncode = simulate(folder, "loop", bench_deck("loop", header, netlist))
+        check_run(output, "loop.log", returncode)
         cells = cell_parameters(raw)
         loop = loop_parameters(*read_loop(folder))
         parameters = dict(cells, **loop, **supply_parameters(raw, summer))
@@ -381,15 +352,9 @@ def main():
         write_parameters(parameter_file, parameters, corner, core_source(text))
 
         # the comparison
-        path = os.path.join(folder, "function.sp")
-        with open(path, "w") as handle:
-            handle.write(function_deck(header, netlist))
-        run = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True, timeout=1200)
-        with open(os.path.join(folder, "function.log"), "w") as handle:
-            handle.write(run.stdout + run.stderr)
-        if run.returncode != 0 or re.search(r"^\s*error", run.stdout + run.stderr, re.M | re.I):
-            raise MeasureError(f"the whole-amplifier run failed (exit {run.returncode}), see function.log")
-        transistor_gain = figure(run.stdout, "gain_vv", "function.log")
+        output, returncode = simulate(folder, "function", bench_deck("function", header, netlist))
+        check_run(output, "function.log", returncode)
+        transistor_gain = figure(output, "gain_vv", "function.log")
         simulated_gain = run_model(folder, parameter_file)
     except (MeasureError, OSError, subprocess.TimeoutExpired) as error:
         print(f"model_bench: {error}", file=sys.stderr)

@@ -195,7 +195,7 @@ Electrical characteristics
    * - model gain against the transistors
      - full-scale steps, model parameters from block simulations at the corner
      - −0.038 %
-     - +0.045 % (fast_hot)
+     - +0.044 % (fast_hot)
      - ±0.5 %
      - model and extracted
      - A, E
@@ -367,14 +367,14 @@ The parameter file has one ``name = value`` line for each parameter below, and `
      - 100.46, 100.45 µS
    * - T0
      - ICF loop opened at out
-     - 47.73 dB
-     - 50.07 dB
+     - 47.72 dB
+     - 50.06 dB
      - 45.10 dB
    * - pole_hz
      - −3 dB frequency of T/(1 + T) from the same loop
-     - 2.677 MHz
-     - 2.193 MHz
-     - 3.321 MHz
+     - 2.675 MHz
+     - 2.192 MHz
+     - 3.319 MHz
    * - offset_v
      - the cells, vd = 0
      - below 1 nV
@@ -421,7 +421,7 @@ The two cells are equal, so on nominal devices their offset and common-mode term
    * - fast_hot
      - 9.9417 V/V
      - 9.9461 V/V
-     - +0.045 %
+     - +0.044 %
 
 The model bench (benches/model_bench.py) simulates the blocks through the netlist that signoff supplies, so it runs on the extracted core. About 0.05 % of the difference is the divider current through the 100 Ω vref source, which the transistor run includes and the model does not.
 

@@ -79,11 +79,11 @@ model/bulsia.sv carries the closed-loop gain, the input offset, one dominant pol
 
 - The divider's two rppd ends on fb are moved to a net of their own, so the divider alone is driven from out (0.15 and 0.45 V) while the output cell takes fb from a source.
 - Each cell is driven by ±15 mV at its own common mode (the input cell at 0.3 V, the output cell at vref) with the other held balanced, out held at vref, and sb held at the level that the summer's mirror gives sa. The difference of the currents that the core sinks from sb and sa is 2·gm_in·vd − 2·gm_out·vf, so the loop settles where it is zero.
-- The ICF loop is opened at out as in the loop bench. T0 multiplies the gain by T0/(1 + T0), and the −3 dB frequency of T/(1 + T) is the model's pole.
+- The loop bench runs as it stands, with the ICF loop opened at out. T0 multiplies the gain by T0/(1 + T0), and the −3 dB frequency of T/(1 + T) is the model's pole.
 - The supply current is the sum of each block's own supply at the balanced point, and with en low and sb and out free.
 - The output range is that of the summer with sb driven from rail to rail and out loaded by the divider.
 
-gain_vv = gm_in/(gm_out·ratio)·T0/(1 + T0). The whole amplifier then runs the function bench's steps once, the model runs the same steps in Icarus, and the two gains are compared (``signoff run signoff/bulsia.toml``, bench model, extracted core): −0.038 % at tt, −0.042 % at slow_cold and +0.045 % at fast_hot against the ±0.5 % row. The model's pole (2.68 MHz at tt) agrees with the ac bench's −3 dB bandwidth (2.68 MHz), and its supply current (124.3 µA at tt) reads 0.8 % above the supply bench's 123.4 µA. The blocks run holds sb at the level of sa rather than where the loop sets it, which changes the output device's current; that cause was not separated from others.
+gain_vv = gm_in/(gm_out·ratio)·T0/(1 + T0). The whole amplifier then runs the function bench's steps once, the model runs the same steps in Icarus, and the two gains are compared (``signoff run signoff/bulsia.toml``, bench model, extracted core): −0.038 % at tt, −0.042 % at slow_cold and +0.044 % at fast_hot against the ±0.5 % row. The model's pole (2.68 MHz at tt) agrees with the ac bench's −3 dB bandwidth (2.68 MHz), and its supply current (124.3 µA at tt) reads 0.8 % above the supply bench's 123.4 µA. The blocks run holds sb at the level of sa rather than where the loop sets it, which changes the output device's current; that cause was not separated from others.
 
 On nominal devices the two cells cancel each other's offset and common-mode response to below 1 nV, so the model's offset_v and cm_vv are systematic figures only. The offset sigma and the CMRR under mismatch stay figures of the offset and cmrr rows, and the datasheet says how to set them in a parameter file of one's own.
 

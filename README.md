@@ -42,7 +42,7 @@ Every figure below comes from the extracted layout of gm_core, simulated with su
 | THD, 30 mVpp, 10 kHz | −85.3 dB | −67.3 dB (fast_hot) | ≤ −50 dB |
 | supply current | 123.4 µA | (row at tt only) | ≤ 160 µA |
 | input noise, 10 Hz to 1 MHz (stretch) | 63.2 µVrms | 67.3 µVrms (fast_hot) | ≤ 40 µVrms, missed |
-| real-number model gain against the transistors (model and extracted) | −0.038 % | +0.045 % (fast_hot) | ±0.5 % |
+| real-number model gain against the transistors (model and extracted) | −0.038 % | +0.044 % (fast_hot) | ±0.5 % |
 
 The drawn core alone (`signoff run signoff/gm_core.toml`, SIGNOFF OPEN) has no DRC error in the kit's deck, matches its schematic in LVS, holds its gain row at every corner, and catches its planted layout fault. Its LU.b and wide-metal spacing figures (worst tie distance 7.26 µm against 20 µm, no short space) come from `make rules`, because signoff does not take them as rows (see the pending list). The run of the whole amplifier also plants two circuit faults (a divider unit tied to the wrong net, and a Miller capacitor at a tenth of its area) and catches each at its row. The supply-ramp, crossing and 200-sample runs outside CI are recorded in doc/design_notes.rst.
 
