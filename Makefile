@@ -6,20 +6,26 @@ BENCHES := function gain cmrr offset ac loop ssf startup thd supply noise
 CROSSINGS := ss_cold_low_bcs,ff_hot_low,tt_bcs,tt_wcs
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout KLAYOUT_HOME=$(CURDIR)/build/klayout
 
-.PHONY: setup layout rules picture typical test unit model_test model_records model_params signoff pending cmrr_200 crossings startup_ramps plots
+.PHONY: setup gds layout rules picture typical test unit model_test model_records model_params signoff pending cmrr_200 crossings startup_ramps plots
 
 setup:
 	@bash scripts/setup.sh
 
-layout: setup
+gds: setup
 	@mkdir -p build/gds build/klayout
 	$(KLAYOUT_ENV) klayout -zz -r layout/gm_core.py
 
+# magic's deck extracts no n-well junction, so wells.py adds one for each well to the netlist that signoff simulates.
+# extract runs with the wells entry empty, because with it set signoff copies that netlist instead of extracting.
+layout: gds
+	signoff extract -D wells= signoff/gm_core.toml gm_core
+	python3 layout/wells.py
+
 # signoff drops the figures of a command bench that reads no netlist, so the rule figures gate here too
-rules: layout
+rules: gds
 	python3 layout/rules.py --check
 
-picture: layout
+picture: gds
 	python3 layout/picture.py
 
 # the whole amplifier at tt, every bench once, nominal devices
