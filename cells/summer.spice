@@ -17,10 +17,7 @@ xoff sb en vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 $ minimum, leaks a few na int
 xsinkoff nsink en vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ 2 mv at 23 ua, stacks the sink so that its leakage no longer pulls out below vref
 
 * miller compensation
-xnull_1 sb comp vss rppd w=1u l=77.6u $ rppd unit, four give 5 kOhm near 1/gm
-xnull_2 sb comp vss rppd w=1u l=77.6u $ rppd unit
-xnull_3 sb comp vss rppd w=1u l=77.6u $ rppd unit
-xnull_4 sb comp vss rppd w=1u l=77.6u $ rppd unit
+xnull sb comp vss rppd w=1u l=77.6u $ rppd unit, 20 kohm puts a left-half-plane zero near 7 mhz against the output cell's follower pole
 xmiller comp out cap_cmim w=31.6u l=31.6u $ 1.5 pF, bottom plate on the driven out node
 
 * wire load estimate
