@@ -3,7 +3,7 @@ export PDK_ROOT
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function gain cmrr offset ac loop ssf startup thd supply noise
-CROSSINGS := ss_cold_low_bcs,ff_hot_low,tt_bcs,tt_wcs
+CROSSINGS := ss_cold_low_bcs,ff_hot_low,tt_bcs,tt_wcs,sf_cold_low,fs_hot_low,fs_cold_low
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout KLAYOUT_HOME=$(CURDIR)/build/klayout
 
 .PHONY: setup gds layout rules picture typical test unit model_test model_records model_params signoff pending cmrr_200 crossings startup_ramps plots
@@ -88,9 +88,9 @@ model_records: setup
 
 # regenerates the committed parameter files from the model bench at the three corners
 model_params: layout
-	signoff sim signoff/bulsia.toml model --corner tt,slow_cold,fast_hot --out build/runs/model
+	signoff sim signoff/bulsia.toml model --corner tt,slow_cold,fast_hot,sf_hot --out build/runs/model
 	@mkdir -p model/params
-	@for corner in tt slow_cold fast_hot; do \
+	@for corner in tt slow_cold fast_hot sf_hot; do \
 	  cp build/runs/model/spec/model/$$corner/bulsia.params model/params/$$corner.params || exit 1; \
 	done
 
