@@ -42,11 +42,11 @@ def read_sizes(path):
                 continue
             values = dict(word.split("=", 1) for word in words if "=" in word)
             where = f"{path}:{number}"
-            size = {key: micrometres(values[key], where) for key in ("w", "l") if key in values}
-            if len(size) < 2:
+            found = {key: micrometres(values[key], where) for key in ("w", "l") if key in values}
+            if len(found) < 2:
                 raise RuntimeError(f"{where}: {words[0]} has no w and l")
-            size["ng"] = int(values.get("ng", "1"))
-            sizes[words[0].lower()] = size
+            found["ng"] = int(values.get("ng", "1"))
+            sizes[words[0].lower()] = found
     return sizes
 
 
@@ -335,7 +335,7 @@ for half in "abcd":
     wire(net(half, "ml"), ties[2] - 8.0)
 for name in ("sa", "sb"):
     wire(name, cascode_y + cascode_finger)
-# va trunks two tracks apart, to halve their coupling
+# va trunks two tracks apart, to cut their coupling
 for n, half in enumerate("abcd"):
     wire(net(half, "va"), drivers_top + 0.8 + 2 * n * TRACK)
 for name in ("inp", "inn", "fb", "vref"):
