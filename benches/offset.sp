@@ -17,6 +17,10 @@ rn inn_src inn 1k
 vref vref_src 0 0.3
 rref vref_src vref 100
 
+* 1 Tohm from every node to ground keeps the divider nodes in the matrix when the first
+* iterations throw the rppd ends out of range, so gmin stepping no longer fails there
+.option rshunt=1e12
+
 .control
 save out vref inp inn
 tran 20n 20u
