@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function gain cmrr offset ac loop ssf startup thd supply noise
+BENCHES := function gain cmrr offset ac loop ssf startup thd supply headroom noise
 CROSSINGS := ss_cold_low_bcs,ff_hot_low,tt_bcs,tt_wcs,sf_cold_low,fs_hot_low,fs_cold_low
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout KLAYOUT_HOME=$(CURDIR)/build/klayout
 
@@ -106,7 +106,7 @@ cmrr_200: layout
 
 # the supply row holds at tt alone, so at the crossings its figures are printed and not judged
 crossings: layout
-	signoff sim benches/crossings.toml function gain loop ac thd startup ssf --corner $(CROSSINGS) --out build/runs/crossings
+	signoff sim benches/crossings.toml function gain loop ac thd startup ssf headroom --corner $(CROSSINGS) --out build/runs/crossings
 	-signoff sim benches/crossings.toml supply --corner $(CROSSINGS) --out build/runs/crossings/supply
 
 startup_ramps: layout

@@ -158,3 +158,21 @@ def test_noise_of_a_known_resistor(tmp_path, resistance):
     figures = run_bench("noise", tmp_path, include=os.path.join(HERE, "cases", "noisy_bulsia.spice"),
                         noise_r_case=resistance)
     assert abs(figures["vn_uvrms"] / expected - 1) < 0.01
+
+
+HEADROOM = os.path.join(HERE, "cases", "headroom_bulsia.spice")
+
+
+@needs_ngspice
+@pytest.mark.parametrize("low,dip", [(1, 0.1), (4, 0.2), (3, 0.05)])
+def test_headroom_takes_the_least_driver_vsd(tmp_path, low, dip):
+    figures = run_bench("headroom", tmp_path, include=HEADROOM, va_case=0.6, x_case=0.3, low_case=low, dip_case=dip)
+    assert abs(figures["driver_vsd_v"] - (0.3 - dip)) < 1e-3
+    assert abs(figures["msu_vsd_v"] - 0.6) < 1e-3
+    assert abs(figures["ms_vds_v"] - 0.3) < 1e-3
+
+
+@needs_ngspice
+def test_headroom_without_core_nets_fails(tmp_path):
+    with pytest.raises(BenchFailed):
+        run_bench("headroom", tmp_path)
