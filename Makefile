@@ -110,7 +110,7 @@ crossings: layout
 	-signoff sim benches/crossings.toml supply --corner $(CROSSINGS) --out build/runs/crossings/supply
 
 startup_ramps: layout
-	signoff sim benches/crossings.toml startup_ramp --corner tt,slow_cold,fast_hot,$(CROSSINGS) --out build/runs/startup_ramps
+	signoff sim benches/crossings.toml startup_ramp --corner tt,slow_cold,fast_hot,sf_hot,$(CROSSINGS) --out build/runs/startup_ramps
 
 plots: layout model_records
 	@python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q matplotlib

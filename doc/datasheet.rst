@@ -1,7 +1,7 @@
 bulsia datasheet
 ================
 
-bulsia is an indirect-current-feedback instrumentation amplifier for IHP SG13G2 with a fixed gain of 10 V/V. It senses a shunt at 0.3 to 0.45 V of common mode with ±15 mV full scale and drives 0.15 to 0.45 V into 2 pF around a 0.3 V reference. Two equal super-source-follower (SSF) transconductors convert the input and a tenth of the output into currents, a current-mirror summing stage compares them, and a class-A output closes the loop, so the gain is set by a 9:1 rppd divider. A constant-gm beta multiplier biases every stage. The amplifier is built from sg13_lv MOS, rppd resistors and one cmim capacitor. The core (both SSF cells and the divider) is drawn, and its extracted netlist is simulated with the summing stage and the bias from their schematics.
+bulsia is an indirect-current-feedback instrumentation amplifier for IHP SG13G2 with a fixed gain of 10 V/V. It senses a shunt at 0.3 to 0.45 V of common mode with ±15 mV full scale and drives 0.15 to 0.45 V into 2 pF around a 0.3 V reference. Two equal super-source-follower (SSF) transconductors convert the input and a tenth of the output into currents, a current-mirror summing stage compares them, and a class-A output closes the loop, so the gain is set by a 9:1 rppd divider. A constant-gm beta multiplier biases every stage. The amplifier is built from sg13_lv MOS, rppd resistors and one cmim capacitor. The core (both SSF cells and the divider) is drawn, and its extracted netlist, with the junction of every n-well added, is simulated with the summing stage and the bias from their schematics.
 
 Block diagram
 -------------
@@ -69,7 +69,7 @@ Operating conditions
    * - en
      - a logic level of the vdd domain
 
-The figures below are given at three corners. tt is tt devices, 1.2 V, 27 C. slow_cold is ss devices, 1.14 V, −40 C, wcs resistors and capacitors. fast_hot is ff devices, 1.26 V, 85 C, bcs resistors and capacitors. Inputs are driven through 1 kΩ with 100 ns edges and vref through 100 Ω.
+The figures below are given at four corners. tt is tt devices, 1.2 V, 27 C. slow_cold is ss devices, 1.14 V, −40 C, wcs resistors and capacitors. fast_hot is ff devices, 1.26 V, 85 C, bcs resistors and capacitors. sf_hot is slow NMOS and fast PMOS, 1.14 V, 85 C, bcs resistors and capacitors. Inputs are driven through 1 kΩ with 100 ns edges and vref through 100 Ω.
 
 Electrical characteristics
 --------------------------
@@ -89,125 +89,167 @@ Electrical characteristics
      - run
    * - gain, full-scale steps
      - vd −15 to +15 mV, vicm 0.3 V
-     - 9.963 V/V
-     - 9.942 V/V (fast_hot)
+     - 9.962 V/V
+     - 9.940 V/V (fast_hot)
      - 9.5 to 10.5 V/V
      - extracted
      - A
-   * - gain error, end points
-     - vd ±15 mV, vicm 0.3 V / 0.45 V
-     - −0.37 / +0.10 %
-     - +0.79 % (fast_hot, 0.45 V)
+   * - gain error, mean − 3σ and mean + 3σ
+     - vd ±15 mV, 30 samples, vicm 0.3 V / 0.45 V
+     - −1.50, +0.68 / −1.20, +1.00 %
+     - −1.79 % (slow_cold, 0.3 V)
      - ±2.5 %
      - extracted
-     - A, B
+     - A
+   * - gain error, mean of the samples
+     - as above
+     - −0.41 / −0.10 %
+     - −0.64 % (fast_hot, 0.3 V)
+     - none
+     - extracted
+     - A
+   * - gain error, sigma
+     - as above
+     - 0.36 / 0.37 %
+     - 0.50 % (slow_cold)
+     - none
+     - extracted
+     - A
    * - gain sigma under mismatch
      - 200 samples, vicm 0.3 V
      -
-     - 1.6 % (slow_cold)
+     - 0.61 % (slow_cold)
      - none
      - extracted
      - D
    * - DC CMRR, mean − 3σ
      - vicm 0.3 to 0.45 V, 30 samples
      -
-     - 52.4 dB (slow_cold)
+     - 57.8 dB (slow_cold)
      - ≥ 50 dB
      - extracted
      - A
    * - DC CMRR, mean − 3σ
      - as above, 200 samples
      -
-     - 54.6 dB (slow_cold)
+     - 62.5 dB (slow_cold)
      - ≥ 50 dB
      - extracted
      - D
    * - input offset, sigma
      - 30 samples, vicm 0.3 and 0.45 V
-     - 2.18 mV
-     - 2.19 mV (slow_cold, 0.3 V)
+     - 1.84 mV
+     - 1.85 mV (slow_cold, 0.3 V)
      - ≤ 6 mV
      - extracted
      - A
    * - −3 dB bandwidth
      - 2 pF
-     - 2.68 MHz
-     - 2.19 MHz (slow_cold)
+     - 2.93 MHz
+     - 2.36 MHz (slow_cold)
      - ≥ 1 MHz
      - extracted
      - A
    * - ICF loop phase margin
      - 2 pF
-     - 72.6°
-     - 71.1° (fast_hot)
+     - 66.6°
+     - 61.6° (sf_hot)
      - ≥ 50°
      - extracted
      - A
    * - ICF loop crossover, DC loop gain
      - 2 pF
-     - 1.75 MHz, 47.7 dB
-     - 1.49 MHz (slow_cold), 45.1 dB (fast_hot)
+     - 1.72 MHz, 47.6 dB
+     - 1.48 MHz (slow_cold), 45.0 dB (fast_hot)
      - none
      - extracted
      - A
    * - input follower loop margin
      - probe at the MF gates, worse of in phase and antiphase
-     - 57.9°
-     - 56.2° (slow_cold)
+     - 77.8°
+     - 77.3° (slow_cold)
      - ≥ 50°
      - extracted
      - A
    * - output follower loop margin
      - as above
-     - 64.3°
-     - 63.2° (slow_cold)
+     - 76.5°
+     - 76.0° (slow_cold)
      - ≥ 50°
+     - extracted
+     - A
+   * - least driver VSD
+     - out at 0.15 and 0.45 V, vicm 0.3 and 0.45 V
+     - 0.342 V
+     - 0.271 V (sf_hot)
+     - ≥ 0.2 V (own row)
      - extracted
      - A
    * - out after supply ramp
      - 100 µs ramp, out read 100 µs later, vd +10 mV held
-     - 0.3999 V
-     - 0.3999 V (slow_cold)
+     - 0.4001 V
+     - 0.4004 V (sf_hot)
      - 0.35 to 0.45 V
+     - extracted
+     - A
+   * - out after re-enable
+     - en low for 60 µs, out read 140 µs after en rises
+     - 0.4001 V
+     - 0.4004 V (sf_hot)
+     - 0.35 to 0.45 V (own row)
+     - extracted
+     - A
+   * - out with en low
+     - 55 µs after en falls
+     - 0.3000 V
+     - 0.3005 V (sf_hot)
+     - 0.295 to 0.305 V (own row)
+     - extracted
+     - A
+   * - start-up branch current
+     - bias running
+     - 0.02 nA
+     - 1.5 nA (fast_hot)
+     - ≤ 5 nA (own row)
      - extracted
      - A
    * - THD
      - 30 mVpp differential, 10 kHz, 2 pF
-     - −85.3 dB
-     - −67.3 dB (fast_hot)
+     - −81.0 dB
+     - −64.8 dB (fast_hot)
      - ≤ −50 dB
      - extracted
      - A
    * - supply current, enabled
      - vd = 0, vicm 0.3 V
-     - 123.4 µA
-     - 180.5 µA (fast_hot)
+     - 124.2 µA
+     - 181.6 µA (fast_hot)
      - ≤ 160 µA at tt
      - extracted
      - A, C
    * - input noise, integrated (stretch, missed)
      - 10 Hz to 1 MHz, estimated from .noise
-     - 63.2 µVrms
-     - 67.3 µVrms (fast_hot)
+     - 65.5 µVrms
+     - 69.7 µVrms (sf_hot)
      - ≤ 40 µVrms
      - extracted
      - A
    * - model gain against the transistors
      - full-scale steps, model parameters from block simulations at the corner
      - −0.038 %
-     - +0.044 % (fast_hot)
+     - +0.043 % (fast_hot)
      - ±0.5 %
      - model and extracted
      - A, E
    * - gain error of the drawn core
-     - as gain error
-     - −0.37 / +0.10 %
-     - +0.79 % (fast_hot, 0.45 V)
+     - as gain error, nominal devices
+     - −0.38 / −0.07 %
+     - −0.60 % (fast_hot, 0.3 V)
      - ±2.5 %
      - extracted
      - B
 
-The supply current row holds at tt alone, so the fast_hot figure above 160 µA is not a miss. The gain under mismatch has no row. The noise row is a stretch goal and is missed, mostly by 1/f noise (340 nV/√Hz at 1 kHz, tt).
+The supply current row holds at tt alone, so the fast_hot figure above 160 µA is not a miss. The gain row holds mean ± 3σ of 30 samples at every corner and both common modes, and the nominal gain error of the drawn core is its own row of run B. The noise row is a stretch goal and is missed, mostly by 1/f noise (340 nV/√Hz at 1 kHz, tt).
 
 Supply current and powered-down output
 --------------------------------------
@@ -221,22 +263,27 @@ Supply current and powered-down output
      - out, en low (run A)
      - supply current of the model, enabled / en low (run E)
    * - tt
-     - 123.4 µA
-     - 27 nA
-     - 0.29997 V
-     - 124.3 µA / 5.1 nA
+     - 124.2 µA
+     - 26 nA
+     - 0.30000 V
+     - 125.5 µA / 10 nA
    * - slow_cold
-     - 79.8 µA
-     - 0.35 nA
-     - 0.29999 V
-     - 80.4 µA / 0.15 nA
+     - 80.3 µA
+     - 0.40 nA
+     - 0.30000 V
+     - 81.2 µA / 0.16 nA
    * - fast_hot
-     - 180.5 µA
-     - 150 nA
-     - 0.30013 V
-     - 181.9 µA / 150 nA
+     - 181.6 µA
+     - 280 nA
+     - 0.30015 V
+     - 183.7 µA / 280 nA
+   * - sf_hot
+     - 174.8 µA
+     - 117 nA
+     - 0.30052 V
+     - 177.0 µA / 75 nA
 
-The en-low figures of run A are averages over 50 to 55 µs after en falls, with vd = +10 mV held and vref from 100 Ω. The model's are DC operating points of the blocks with en low, so at tt and slow_cold, where the leakage nodes settle slowly, they read lower. The bias is constant-gm, so the supply current follows IB from 5.2 µA at slow_cold to 11.6 µA at fast_hot.
+The en-low figures of run A are averages over 50 to 55 µs after en falls, with vd = +10 mV held and vref from 100 Ω. The model's are DC operating points of the blocks with en low, so at tt and slow_cold, where the leakage nodes settle slowly, they read lower. The bias is constant-gm, so the supply current follows IB from 5.2 µA at slow_cold to 11.6 µA at fast_hot. Most of the en-low current is leakage of the ML cascode branches, and no row limits it.
 
 Runs
 ----
@@ -254,13 +301,13 @@ Runs
      - ``signoff run signoff/gm_core.toml``
      - CI; DRC, LVS and the gain row of the drawn core
    * - C
-     - ``signoff sim signoff/bulsia.toml supply --corner tt,slow_cold,fast_hot``
+     - ``signoff sim signoff/bulsia.toml supply --corner tt,slow_cold,fast_hot,sf_hot``
      - outside CI
    * - D
      - ``make cmrr_200``
      - outside CI; recorded in the design notes
    * - E
-     - ``make model_params`` (the model bench of run A at the three corners, which writes model/params)
+     - ``make model_params`` (the model bench of run A at the four corners, which writes model/params)
      - CI through run A
    * - F
      - ``make model_records``
@@ -269,7 +316,7 @@ Runs
      - ``make plots``
      - outside CI; runs the ac, loop and startup benches at the three corners and draws the plots below
 
-The short benches were also run at the four crossings of the ranges (``make crossings``) and start-up after four supply ramps with two vref sources (``make startup_ramps``). Every row held there. Their tables are in the design notes.
+The short benches were also run at the seven crossings of the ranges (``make crossings``, with sf and fs at 1.14 V, hot and cold) and start-up after four supply ramps with two vref sources (``make startup_ramps``). Every row held there. Their tables are in the design notes.
 
 Typical curves
 --------------
@@ -292,7 +339,7 @@ Typical curves
 
 .. figure:: gm_core_layout.png
 
-   The drawn core (11,368 µm²), from ``make picture``.
+   The drawn core (153.4 by 156.4 µm, 23,989 µm²), from ``make picture``: the copy array at the bottom left, drivers and N units above it, the P units on top, and the resistor array on the right.
 
 Real-number model
 -----------------
@@ -350,33 +397,40 @@ The parameter file has one ``name = value`` line for each parameter below, and `
      - tt
      - slow_cold
      - fast_hot
+     - sf_hot
    * - gain_vv
      - gm_in / (gm_out · divider ratio) · T0 / (1 + T0)
-     - 9.9593
-     - 9.9688
-     - 9.9461
+     - 9.9585
+     - 9.9682
+     - 9.9442
+     - 9.9466
    * - divider ratio
      - the divider alone, out 0.15 and 0.45 V
      - 0.100000
      - 0.100000
      - 0.100000
+     - 0.100000
    * - gm_in, gm_out
      - each ssf cell at its own common mode (0.3 V), ±15 mV, the other cell balanced, sa and sb held
-     - 92.82, 92.82 µS
-     - 85.89, 85.89 µS
-     - 100.46, 100.45 µS
+     - 93.43, 93.43 µS
+     - 86.28, 86.28 µS
+     - 101.78, 101.78 µS
+     - 101.75, 101.75 µS
    * - T0
      - ICF loop opened at out
-     - 47.72 dB
-     - 50.06 dB
-     - 45.10 dB
+     - 47.58 dB
+     - 49.93 dB
+     - 44.99 dB
+     - 45.36 dB
    * - pole_hz
      - −3 dB frequency of T/(1 + T) from the same loop
-     - 2.675 MHz
-     - 2.192 MHz
-     - 3.319 MHz
+     - 2.938 MHz
+     - 2.363 MHz
+     - 3.636 MHz
+     - 3.638 MHz
    * - offset_v
      - the cells, vd = 0
+     - below 1 nV
      - below 1 nV
      - below 1 nV
      - below 1 nV
@@ -385,23 +439,25 @@ The parameter file has one ``name = value`` line for each parameter below, and `
      - below 1 nV/V
      - below 1 nV/V
      - below 1 nV/V
+     - below 1 nV/V
    * - idd_a
      - each block's own supply, vd = 0
-     - 124.3 µA
-     - 80.4 µA
-     - 181.9 µA
+     - 125.5 µA
+     - 81.2 µA
+     - 183.7 µA
+     - 177.0 µA
    * - idd_off_a
      - each block's own supply, en low
-     - 5.1 nA
-     - 0.15 nA
-     - 150 nA
+     - 10 nA
+     - 0.16 nA
+     - 280 nA
+     - 75 nA
    * - out_min_v, out_max_v
      - the summer with sb driven rail to rail, out loaded by the divider
      - 0.006, 1.191 V
      - 0.006, 1.135 V
      - 0.006, 1.248 V
-
-The two cells are equal, so on nominal devices their offset and common-mode term cancel to below a nanovolt. The random parts are the offset sigma (2.2 mV) and the CMRR under mismatch (52.4 dB at mean − 3σ) of the table above. A chip simulation that needs a mismatch case sets offset_v and cm_vv in a parameter file of its own, for example 6.6 mV for 3σ of offset and 2.4e-3 for 52.4 dB of CMRR.
+     - 0.006, 1.127 V
 
 .. list-table:: agreement with the transistors (run A, bench model)
    :header-rows: 1
@@ -411,21 +467,25 @@ The two cells are equal, so on nominal devices their offset and common-mode term
      - model, same steps in Icarus
      - difference
    * - tt
-     - 9.9631 V/V
-     - 9.9593 V/V
+     - 9.9623 V/V
+     - 9.9585 V/V
      - −0.038 %
    * - slow_cold
-     - 9.9729 V/V
-     - 9.9688 V/V
+     - 9.9724 V/V
+     - 9.9682 V/V
      - −0.042 %
    * - fast_hot
-     - 9.9417 V/V
-     - 9.9461 V/V
-     - +0.044 %
+     - 9.9399 V/V
+     - 9.9442 V/V
+     - +0.043 %
+   * - sf_hot
+     - 9.9431 V/V
+     - 9.9466 V/V
+     - +0.035 %
 
 The model bench (benches/model_bench.py) simulates the blocks through the netlist that signoff supplies, so it runs on the extracted core. About 0.05 % of the difference is the divider current through the 100 Ω vref source, which the transistor run includes and the model does not.
 
-Records on the model (run F) give 9.9593, 9.9688 and 9.9461 V/V over the ±20 mV transfer curve at tt, slow_cold and fast_hot, the same at 0.3 and 0.45 V of common mode, with no deviation from the line above 2e-7 % of full scale. The spectrum at 30 mVpp and 10 kHz, 64 periods, gives a fundamental of 149.39 mV at tt (9.959 V/V) and a THD of −190 dB, which is the numerical floor. The model has no distortion below clipping, and the transistor figures of THD are those of the table above.
+Records on the model (run F) give 9.9585, 9.9682, 9.9442 and 9.9466 V/V over the ±20 mV transfer curve at tt, slow_cold, fast_hot and sf_hot, the same at 0.3 and 0.45 V of common mode, with no deviation from the line above 2e-7 % of full scale. The spectrum at 30 mVpp and 10 kHz, 64 periods, gives a fundamental of 149.38 mV at tt (9.958 V/V) and a THD of −189 dB, which is the numerical floor. The model has no distortion below clipping, and the transistor figures of THD are those of the table above.
 
 A chip testbench instantiates the model as any module::
 

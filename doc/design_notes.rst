@@ -1,7 +1,7 @@
 Design notes
 ============
 
-bulsia is built as the plan describes, with two departures that the first simulations forced: the MF and ML devices of every ssf half are cascoded from a new bias line vbc, and the summer takes en instead of the unused vbp. Both are covered by the design review (DR-12 to DR-14). The core (gm_core: both ssf cells and the divider) is drawn by layout/gm_core.py, and every row is judged with its extracted netlist, while summer and bias are simulated from their schematics. Every figure below says whether it comes from the schematic or from the extracted core, and names its run.
+bulsia is built as the plan describes, with two departures that the first simulations forced: the MF and ML devices of every ssf half are cascoded from a new bias line vbc, and the summer takes en instead of the unused vbp. Both are covered by the design review (DR-12 to DR-14). The review of the drawn core (RV-8 to RV-13) then sized MF and ML for the gain spread under mismatch, halved the driver width for headroom at sf_hot, and redrew the core with interleaved copies. The core (gm_core: both ssf cells and the divider) is drawn by layout/gm_core.py, and every row is judged with its extracted netlist, while summer and bias are simulated from their schematics. Every figure below says whether it comes from the schematic or from the extracted core, and names its run.
 
 Blocks
 ------
@@ -31,7 +31,7 @@ Blocks
      - vdd vss en vbp vbn vbc
      - beta multiplier (ratio 8, 25 kΩ), start-up, enable inverter, cascode bias, power-down switches
 
-Every resistor is the 20 kΩ unit ``rppd w=1u l=77.6u`` (20.01 kΩ at res_typ, 27 C). Current sources are built from two units: the P unit (``sg13_lv_pmos w=80u l=4u ng=8``, 8 µA at vbp) and the N unit (``sg13_lv_nmos w=16u l=4u ng=4``, 8 µA at vbn). Copies are repeated instances, never ``m=``.
+Every resistor is a 20 kΩ rppd unit, ``w=1u l=77.6u`` (20.01 kΩ at res_typ, 27 C) in the divider, summer and bias, and ``w=2u l=155.2u`` for the R of each ssf cell, whose mismatch sets part of the gain spread. Current sources are built from two units: the P unit (``sg13_lv_pmos w=80u l=4u ng=8``, 8 µA at vbp) and the N unit (``sg13_lv_nmos w=16u l=4u ng=4``, 8 µA at vbn). Copies are repeated instances, never ``m=``.
 
 The schematics set no ``as``, ``ad``, ``ps`` or ``pd`` on any device, so the kit computes the junction areas from ``w`` and ``ng``. The long nets of summer and bias carry wire-load capacitors of 10 to 30 fF, marked as estimates. ssf and divider carry none, because the extracted gm_core brings the drawn wiring and the junction areas of the drawn fingers.
 
@@ -50,25 +50,220 @@ Operating point
    * - IB at slow_cold and fast_hot
      - 5.15 µA and 11.56 µA
      - bias block bench
-   * - va at vicm 0.3 V, x
-     - 0.628 V, 0.347 V
-     - ssf block bench, before the cascodes
+   * - va and x of the input cell at vicm 0.3 V, out at 0.15 V
+     - 0.645 V, 0.296 V
+     - ``signoff sim signoff/bulsia.toml headroom --corner tt``, extracted core
    * - P unit VSG, N unit VGS (tt, ss −40 C, ff 85 C)
      - 0.42, 0.49, 0.34 V and 0.30, 0.36, 0.24 V
      - bias block bench
    * - supply current
-     - 123.4 µA
-     - ``signoff sim signoff/bulsia.toml supply --corner tt``
+     - 124.2 µA
+     - ``signoff run signoff/bulsia.toml``, supply bench
    * - ICF loop: DC gain, crossover, margin
-     - 47.7 dB, 1.75 MHz, 72.6°
-     - ``signoff sim signoff/bulsia.toml loop --corner tt``
+     - 47.6 dB, 1.72 MHz, 66.6°
+     - ``signoff run signoff/bulsia.toml``, loop bench
 
-The constant-gm bias moves IB from 5.2 µA at slow_cold to 11.6 µA at fast_hot. The supply current follows it from 80 µA at slow_cold to 180 µA at fast_hot, which the specification does not limit (its row holds at tt alone).
+The constant-gm bias moves IB from 5.2 µA at slow_cold to 11.6 µA at fast_hot. The supply current follows it from 80 µA at slow_cold to 182 µA at fast_hot, which the specification does not limit (its row holds at tt alone).
+
+The headroom bench holds out at 0.15 V and then at 0.45 V with full-scale inputs and reads the least VSD of the eight drivers, the least VSD of the P units (vdd − va) and the least VDS of the N units (x). The driver row of the project's own needs 0.2 V at every corner and common mode.
+
+.. list-table:: headroom of the ssf devices, least over both cells, both halves and both ends of the output range (``signoff sim signoff/bulsia.toml headroom --corner tt,slow_cold,fast_hot,sf_hot``, extracted core)
+   :header-rows: 1
+
+   * - corner, vicm
+     - driver VSD
+     - P unit VSD
+     - N unit VDS
+   * - tt, 0.3 / 0.45 V
+     - 0.342 / 0.342 V
+     - 0.533 / 0.391 V
+     - 0.273 / 0.272 V
+   * - slow_cold, 0.3 / 0.45 V
+     - 0.375 / 0.375 V
+     - 0.398 / 0.256 V
+     - 0.315 / 0.313 V
+   * - fast_hot, 0.3 / 0.45 V
+     - 0.297 / 0.297 V
+     - 0.670 / 0.528 V
+     - 0.242 / 0.241 V
+   * - sf_hot, 0.3 / 0.45 V
+     - 0.271 / 0.271 V
+     - 0.527 / 0.385 V
+     - 0.290 / 0.288 V
+
+The least driver VSD always belongs to the output cell's fb half with out at 0.15 V, where fb sits 15 mV below vref and that half's MF carries IB + 1.5 µA. An operating point of the schematic (PSP's saturation voltage, outside the repository) gave the N units 77 mV above saturation at fast_hot and at ff, 85 C, 1.14 V, against the plan's 50 mV.
+
+Gain under mismatch
+-------------------
+
+The gain is (gm_in/gm_out)·(R1 + R2)/R2·T0/(1 + T0), and each cell's gm is the ML/MF copy ratio of its halves over R, so the copy error δ of each half adds to the gain error as about (δa + δb − δc − δd)/2. σ(δ) is (gm/Id)·σ(ΔVth) of the pair, with the kit's 3.9 mV·µm for the NMOS threshold, so it falls with the root of the area and rises where the copies run deep in weak inversion. The copies sit at their highest gm/Id at slow_cold (cold, and 6.6 µA a copy), where the spread is widest.
+
+Each group's share was found with the gain bench at slow_cold and vicm 0.3 V over the same 30 samples, with the mismatch of every other device switched off (``mm_ok=0``) in a copy of the schematic, run with ``signoff sim`` outside the repository:
+
+.. list-table:: gain sigma at slow_cold, vicm 0.3 V, 30 samples, schematic, one group's mismatch on at a time
+   :header-rows: 1
+
+   * - group
+     - first sizes
+     - present sizes
+   * - MF and ML, eight devices
+     - 1.37 %
+     - 0.53 %
+   * - divider, ten units
+     - 0.24 %
+     - 0.24 %
+   * - R of both cells, four units
+     - 0.19 %
+     - 0.09 %
+   * - MS, four N units
+     - 0.09 %
+     - 0.08 %
+   * - cascodes MFC and MLC
+     - 0.06 %
+     - 0.06 %
+   * - MSU, eight P units
+     - 0.02 %
+     - 0.02 %
+   * - MD, bias, summer
+     - below 0.01 %
+     - below 0.01 %
+   * - every device
+     - 1.43 %
+     - 0.58 %
+
+The copies carried 92 % of the variance, so they were sized first. Area alone at the first W/L (2.2) needs about 150 µm² a device for 0.5 % (18 by 8.1 µm below), and its gate capacitance then costs 20° of ICF margin. Half the W/L (less gm/Id) would raise VGS by an estimated 90 mV at sf_hot, which the driver headroom cannot give. MF and ML were therefore made wider as well as larger: 30 µm by 6.6 µm (198 µm², W/L 4.5, gm/Id 20 at slow_cold and 11 at sf_hot). The cell resistors went to twice the unit width and length (same value, four times the area), which halves their share. The divider was left at the unit size, because the same change there (tried below) costs 5.6° of ICF margin at fast_hot for 0.01 % of sigma.
+
+The gate capacitance on x slows each follower loop: its in-phase crossover fell from 46 to 8 MHz and its antiphase crossover, which carries the signal, from 25 to 4 MHz (tt). The follower margins rose (the x pole is more dominant), but the output cell's follower pole sits in the ICF loop and took its margin from 72° to 53° at fast_hot. One Rz unit (20 kΩ) in place of four places a left-half-plane zero near 7 MHz against it and brings the margin back to 62°.
+
+.. list-table:: sizes tried (MF and ML w/l, driver w, other changes), schematic, ``signoff sim`` on copies outside the repository
+   :header-rows: 1
+
+   * - MF, ML
+     - driver
+     - other
+     - gain sigma, slow_cold
+     - driver VSD, sf_hot
+     - ICF margin, fast_hot
+     - bandwidth, slow_cold
+   * - 6 / 2.7 µm
+     - 120 µm
+     -
+     - 1.43 %
+     - 0.147 V
+     - 71.7°
+     - 2.16 MHz
+   * - 12 / 5.4 µm
+     - 120 µm
+     -
+     - 0.77 %
+     - 0.162 V
+     - 63.1°
+     - 2.57 MHz
+   * - 18 / 8.1 µm
+     - 60 µm
+     -
+     - 0.57 %
+     - 0.203 V
+     - 51.9°
+     - 2.67 MHz
+   * - 24 / 5.4 µm
+     - 60 µm
+     -
+     - 0.74 %
+     - 0.265 V
+     - 59.1°
+     - 2.67 MHz
+   * - 24 / 5.4 µm
+     - 60 µm
+     - all resistors 2 by 155.2 µm
+     - 0.68 %
+     - 0.265 V
+     - 53.7°
+     - 2.91 MHz
+   * - 30 / 6.6 µm
+     - 60 µm
+     - all resistors 2 by 155.2 µm
+     - 0.56 %
+     - 0.271 V
+     - 47.2°
+     - 2.84 MHz
+   * - 30 / 6.6 µm
+     - 60 µm
+     - cell resistors 2 by 155.2 µm
+     - 0.58 %
+     - 0.271 V
+     - 52.6°
+     - 2.70 MHz
+   * - 30 / 6.6 µm
+     - 60 µm
+     - as above, Rz two units
+     - 0.58 %
+     - 0.271 V
+     - 56.6°
+     - 2.55 MHz
+   * - 30 / 6.6 µm
+     - 60 µm
+     - as above, Rz one unit (kept)
+     - 0.58 %
+     - 0.271 V
+     - 63.9°
+     - 2.30 MHz
+   * - 30 / 6.6 µm
+     - 60 µm
+     - as kept, divider 2 by 155.2 µm
+     - 0.57 %
+     - 0.271 V
+     - 58.3°
+     - 2.69 MHz
+
+A larger Cc (1.80 and 2.25 pF) also restored the margin, but took the bandwidth at slow_cold to 2.00 and 1.44 MHz with two Rz units, so it was not used.
+
+.. list-table:: gain error over 30 samples (``signoff run signoff/bulsia.toml``, gain_error, extracted core)
+   :header-rows: 1
+
+   * - corner, vicm
+     - mean
+     - sigma
+     - mean − 3σ, mean + 3σ
+   * - tt, 0.3 V
+     - −0.41 %
+     - 0.36 %
+     - −1.50, +0.68 %
+   * - tt, 0.45 V
+     - −0.10 %
+     - 0.37 %
+     - −1.20, +1.00 %
+   * - slow_cold, 0.3 V
+     - −0.30 %
+     - 0.50 %
+     - −1.79, +1.18 %
+   * - slow_cold, 0.45 V
+     - −0.05 %
+     - 0.50 %
+     - −1.54, +1.45 %
+   * - fast_hot, 0.3 V
+     - −0.64 %
+     - 0.32 %
+     - −1.60, +0.32 %
+   * - fast_hot, 0.45 V
+     - −0.14 %
+     - 0.32 %
+     - −1.10, +0.83 %
+   * - sf_hot, 0.3 V
+     - −0.61 %
+     - 0.31 %
+     - −1.54, +0.33 %
+   * - sf_hot, 0.45 V
+     - +0.08 %
+     - 0.32 %
+     - −0.86, +1.03 %
+
+The plan's budget (0.7 % nominal, 0.6 % sigma) holds at every corner, and the row (±2.5 %) keeps at least 0.7 % of margin.
 
 Measurement code
 ----------------
 
-Gain, offset, THD, CMRR, bandwidth, loop margin, supply current and noise are computed by ngspice inside the decks. Each of these decks is also run by the tests on a stand-in amplifier with known figures (a known gain, offset, second harmonic, pole, common-mode gain, loop, supply current or resistor noise), in both signs or at two sizes, and on a missing or broken amplifier, which must fail. The follower-loop probe (benches/ssf_loop.py) has tests of its netlist rewrite on a hierarchical gm_core and on a flat one written as the extraction writes it (renumbered devices, drain and source swapped, wiring capacitors), of its return-ratio arithmetic on a loop with a known answer, of the margin of a two-pole loop, of the choice of the worse mode in both orders, and of missing and garbled simulation output. The rule script (layout/rules.py) is tested on small layouts that pass and fail each rule by 0.01 to 0.1 µm, with the worst tie distance listed first and last, and on missing, empty and garbled files. The startup and startup_ramp benches have no stand-in test: their figures are plain measurements of voltages and of the start-up device current at fixed times. The ramp bench's check for a run that stops short was tried at slow_cold on a 10 ms ramp with the step allowed to grow to 3, 10 and 20 µs: five of the six runs stopped with 'timestep too small', and signoff gave each no value, so none could pass.
+Gain, offset, THD, CMRR, bandwidth, loop margin, supply current and noise are computed by ngspice inside the decks. Each of these decks is also run by the tests on a stand-in amplifier with known figures (a known gain, offset, second harmonic, pole, common-mode gain, loop, supply current or resistor noise), in both signs or at two sizes, and on a missing or broken amplifier, which must fail. The follower-loop probe (benches/ssf_loop.py) has tests of its netlist rewrite on a hierarchical gm_core and on a flat one written as the extraction writes it (renumbered devices, drain and source swapped, wiring capacitors), of its return-ratio arithmetic on a loop with a known answer, of the margin of a two-pole loop, of the choice of the worse mode in both orders, and of missing and garbled simulation output. The headroom bench is run on a stand-in whose core nets carry known levels, with the low driver in three different halves and at three sizes, and must fail where the core nets are missing. layout/wells.py is tested on small text-described layouts with known well areas and edges, two unequal wells in either order, and wells that reach no label, two labels or no netlist, and on missing and garbled files, all of which must fail. The rule script (layout/rules.py) is tested on small layouts that pass and fail each rule by 0.01 to 0.1 µm, with the worst tie distance listed first and last, and on missing, empty and garbled files. The startup and startup_ramp benches have no stand-in test: their figures are plain measurements of voltages and of the start-up device current at fixed times. The ramp bench's check for a run that stops short was tried at slow_cold on a 10 ms ramp with the step allowed to grow to 3, 10 and 20 µs: five of the six runs stopped with 'timestep too small', and signoff gave each no value, so none could pass.
 
 The model bench (benches/model_bench.py) is tested end to end on linear stand-ins for gm_core, summer and bias with known transconductances, divider, offset, common-mode term, loop and supply currents. It must give each back (the divider ratio and the transconductances within 0.1 %, the closed-loop pole within 2 % of a two-pole loop's), follow an unequal input cell into the model's gain, keep the sign of a negative offset, and fail on a swapped output cell and on a missing netlist. Its arithmetic is tested on raw currents with a known answer and on a single-pole loop, and its reading of ngspice output on empty, missing, garbled and error-marked lines, all of which must fail. The model's own testbench (model/tb/bulsia_tb.sv, ``make model_test``) checks the effect of each parameter on a known set and refuses eleven bad parameter files and a missing one. model/records.py is tested on synthetic sines with known harmonics and on lines of known gain, in both orders where it picks a worst, and on missing, headless and garbled records. doc/plots.py reads its curves with the same checks and is tested on small files.
 
@@ -83,7 +278,7 @@ model/bulsia.sv carries the closed-loop gain, the input offset, one dominant pol
 - The supply current is the sum of each block's own supply at the balanced point, and with en low and sb and out free.
 - The output range is that of the summer with sb driven from rail to rail and out loaded by the divider.
 
-gain_vv = gm_in/(gm_out·ratio)·T0/(1 + T0). The whole amplifier then runs the function bench's steps once, the model runs the same steps in Icarus, and the two gains are compared (``signoff run signoff/bulsia.toml``, bench model, extracted core): −0.038 % at tt, −0.042 % at slow_cold and +0.044 % at fast_hot against the ±0.5 % row. The model's pole (2.68 MHz at tt) agrees with the ac bench's −3 dB bandwidth (2.68 MHz), and its supply current (124.3 µA at tt) reads 0.8 % above the supply bench's 123.4 µA. The blocks run holds sb at the level of sa rather than where the loop sets it, which changes the output device's current; that cause was not separated from others.
+gain_vv = gm_in/(gm_out·ratio)·T0/(1 + T0). The whole amplifier then runs the function bench's steps once, the model runs the same steps in Icarus, and the two gains are compared (``signoff run signoff/bulsia.toml``, bench model, extracted core): −0.038 % at tt, −0.042 % at slow_cold, +0.043 % at fast_hot and +0.035 % at sf_hot against the ±0.5 % row. The model's pole (2.94 MHz at tt) agrees with the ac bench's −3 dB bandwidth (2.93 MHz), and its supply current (125.5 µA at tt) reads 1.0 % above the supply bench's 124.2 µA. The blocks run holds sb at the level of sa rather than where the loop sets it, which changes the output device's current; that cause was not separated from others.
 
 On nominal devices the two cells cancel each other's offset and common-mode response to below 1 nV, so the model's offset_v and cm_vv are systematic figures only. The offset sigma and the CMRR under mismatch stay figures of the offset and cmrr rows, and the datasheet says how to set them in a parameter file of one's own.
 
@@ -103,17 +298,17 @@ Planted faults
      - LVS
    * - tests/faults/divider_r1_bypass.patch
      - the upper end of r1h on fb instead of n8, in the divider netlist and in the drawn core, so R1 has eight units
-     - function_typical: 8.970 V/V at tt
+     - function_typical: 8.969 V/V at tt
    * - tests/faults/miller_cap_small.patch
      - the Miller capacitor drawn 10 by 10 µm instead of 31.6 by 31.6 µm (about 0.15 pF)
-     - phase_margin: −2.3° at tt, −0.5° at slow_cold, −4.0° at fast_hot
+     - phase_margin: −31.0° at tt, −28.0° at slow_cold, −33.9° at fast_hot, −34.3° at sf_hot (crossover 4.9 to 5.9 MHz)
 
-Figures of the two circuit faults come from ``signoff run signoff/bulsia.toml --only faults`` on a copy with the entries added, and the tt and slow_cold margins of the Miller fault from ``signoff sim signoff/bulsia.toml loop`` on the patched copy. The divider fault keeps LVS matched (``signoff run signoff/gm_core.toml`` on the patched copy), so it is a design slip and not a drawing error.
+Figures of the two circuit faults come from the faults check of ``signoff run signoff/bulsia.toml`` and its loop logs. With one Rz unit the Miller fault now crosses over lower and with less margin than with four (−4.0° at fast_hot before the resize). The divider fault keeps LVS matched (``signoff run signoff/gm_core.toml`` on the patched copy), so it is a design slip and not a drawing error.
 
 Follower loop measurement
 -------------------------
 
-The ssf bench flattens gm_core, finds each MF as the NMOS whose gate is a cell's x net and whose drain or source is that cell's va net or the far end of a cascode on it, and breaks each MD-MF loop at the MF gates with a series source and a current injection. It runs alike on the schematic and on the extracted netlist, whose nets keep their schematic names (xin_vap, xin_xp and so on) once LVS matches. It drives the two halves of a cell in phase and in antiphase, and reports the lower margin. The amplifier loop is closed at DC and opened above 1 kHz in that bench, so that fb is an AC ground and the output cell is measured as the input cell is. The closed-loop estimate T = H/(1 − H) from v(va)/v(in) was compared with it once, at tt on the schematic (``signoff sim signoff/bulsia.toml ssf --corner tt``):
+The ssf bench flattens gm_core, finds each MF as the NMOS whose gate is a cell's x net and whose drain or source is that cell's va net or the far end of a cascode on it, and breaks each MD-MF loop at the MF gates with a series source and a current injection. It runs alike on the schematic and on the extracted netlist, whose nets keep their schematic names (xin_vap, xin_xp and so on) once LVS matches. It drives the two halves of a cell in phase and in antiphase, and reports the lower margin. The amplifier loop is closed at DC and opened above 1 kHz in that bench, so that fb is an AC ground and the output cell is measured as the input cell is. The closed-loop estimate T = H/(1 − H) from v(va)/v(in) was compared with it once, at tt on the schematic with the first sizes (``signoff sim signoff/bulsia.toml ssf --corner tt``):
 
 .. list-table::
    :header-rows: 1
@@ -139,7 +334,7 @@ The closed-loop estimate is unusable. In phase, MD's gate capacitance couples th
 Drawn core
 ----------
 
-layout/gm_core.py places every device of gm_core as one SG13_dev PCell with the schematic's w, l and ng, draws gate bars, contacts and Metal2 straps on each, and joins every net with one Metal4 trunk fed by Metal3 drops. ``make layout`` writes build/gds/gm_core.gds (11,368 µm²), and doc/gm_core_layout.png is drawn from it by layout/picture.py. The transistors stand in a stack 72 µm wide: the eight P units on top in one n-well, the four drivers and the four N units below, and the followers, copies and their cascodes at the bottom. The resistor array stands beside the stack.
+layout/gm_core.py reads the w, l and ng of every device from cells/ssf.spice and cells/divider.spice each time it runs, so a resize is drawn again by ``make layout`` alone. It places every device as SG13_dev PCells, draws gate bars, contacts and Metal2 straps on each, and joins every net with one Metal4 trunk fed by Metal3 drops. ``make layout`` writes build/gds/gm_core.gds (153.4 by 156.4 µm, 23,989 µm²), extracts it, and adds the n-well junctions (below). doc/gm_core_layout.png is drawn from the GDS by layout/picture.py. The transistors stand in a stack 93 µm wide: the follower and copy array at the bottom, the cascode row above it, the drivers and N units side by side, and the P units on top. The resistor array is placed beside the stack and centred on it.
 
 .. list-table:: placement and matching (a and b are the p and n halves of xin, c and d those of xout)
    :header-rows: 1
@@ -147,61 +342,73 @@ layout/gm_core.py places every device of gm_core as one SG13_dev PCell with the 
    * - group
      - order
      - matched for
+     - why
    * - MSU, eight P units
-     - four rows of two: b a, d c, c d, a b
+     - four rows of two in one n-well: b a, d c, c d, a b
+     - the bias current into each va
      - all four halves share one centroid, so the p and n halves match for offset and xin and xout match for gain
-   * - MD, four drivers
-     - cross-quad: a c over d b, each in its own n-well
-     - a and b, and c and d, share a centroid on the diagonals, for offset
-   * - MS, four N units
-     - cross-quad: a c over d b
-     - as MD, for the bias current of each half
-   * - MF and ML, eight devices
-     - one row: MF a b c d, then ML a b c d, cascodes directly above
-     - every ML stands four pitches from its MF, so a linear gradient gives every half the same copy ratio
+   * - MD, two pieces a half
+     - two rows: a b c d over d c b a, each piece in its own n-well tied to its va
+     - offset of each cell (a with b, c with d)
+     - the two pieces of a half lie on a diagonal and all four halves share the centre, so a linear gradient in either direction cancels
+   * - MS, two pieces a half
+     - two rows: a b c d over d c b a
+     - IB of each half
+     - as for MD
+   * - MF and ML, two units a device (half the fingers each)
+     - eight rows of two, from the bottom: MFa MFb, MFc MFd, MLb MLa, MLd MLc, then MLc MLd, MLa MLb, MFd MFc, MFb MFa, with a dummy row above and below each block of four, a one-finger dummy at both ends of every row, and tie strips below, between and above the blocks
+     - the copy ratio of each half, which sets the gain
+     - each half runs MF ML ML MF up the array with one unit of each device in either column, so its MF pair and ML pair share the array's centre with the other halves, and every active finger has the same neighbours
+   * - MFC and MLC
+     - one row above the array: dummy, MFC a, MLC a, MLC b, MFC b, MFC c, MLC c, MLC d, MFC d, dummy
+     - the drain voltage of MF against ML
+     - a cascode mismatch moves only the small drain-voltage term of the copy, so one row at one height is enough
    * - rppd, 14 units and two dummies
-     - D R1a R1b R1c R1d Ro Ri R2 R1e Ri Ro R1f R1g R1h R1i D
-     - Ri and Ro of both cells share the array's centre, and R1 (centroid 7.56) and R2 (slot 7) sit within half a pitch of it, so that R and the divider ratio track
+     - D R1a R1b R1c R1d Ro Ri R2 R1e Ri Ro R1f R1g R1h R1i D, one pitch for all, every unit centred on one line
+     - the R of each cell and the divider ratio
+     - Ri and Ro of both cells share the array's centre, and R1 (centroid 7.56) and R2 (slot 7) sit within half a pitch of it
 
-One R2 unit and nine R1 units cannot share a centroid exactly in one row, so R1 and R2 stand half a pitch apart. The dummies are tied to vss at both ends, and LVS drops them.
+One R2 unit and nine R1 units cannot share a centroid exactly in one row, so R1 and R2 stand half a pitch apart. The cell resistors (2 by 155.2 µm) stand in the same row as the divider units (1 by 77.6 µm). Every dummy in the arrays and the source of every follower and copy is tied to vss through Metal2 straps that run out to two vertical spines at the array's sides, and the spines join the tie strips, so LVS drops the dummies.
 
-The P units share one n-well with three vdd tie strips, each driver has its own n-well tied to its own va, and three vss tie strips run through the NMOS rows. Every port and the va, x, mf and ml nets of both cells are labelled on Metal4 text with their flat schematic names (xin_vap, xout_xn). The extracted netlist takes its names from the schematic once LVS matches, and the labels keep them where it does not.
+The P units share one n-well with three vdd tie strips, each driver piece has its own n-well tied to its own va, and vss tie strips run through the NMOS rows. Every port and the va, x, mf and ml nets of both cells are labelled on Metal4 text with their flat schematic names (xin_vap, xout_xn). The extracted netlist takes its names from the schematic once LVS matches, and the labels keep them where it does not. The va trunks are placed two tracks apart to reduce their coupling.
 
-.. list-table:: extracted wiring capacitance, ``signoff extract signoff/gm_core.toml gm_core``
+.. list-table:: extracted wiring capacitance (Magic, without the well junctions), ``signoff extract signoff/gm_core.toml gm_core``
    :header-rows: 1
 
    * - net
      - total
      - to vdd and vss
    * - xin_vap, xin_van
-     - 56.6, 57.8 fF
-     - 12.8, 10.0 fF
+     - 60.0, 70.0 fF
+     - 17.2, 16.7 fF
    * - xout_vap, xout_van
-     - 59.7, 57.9 fF
-     - 11.2, 12.5 fF
+     - 68.5, 70.2 fF
+     - 14.4, 21.4 fF
    * - xin_xp, xin_xn
-     - 31.0, 32.0 fF
-     - 14.4, 13.5 fF
+     - 149.0, 148.8 fF
+     - 87.1, 84.7 fF
    * - xout_xp, xout_xn
-     - 33.1, 32.7 fF
-     - 14.2, 14.4 fF
+     - 148.7, 142.1 fF
+     - 84.5, 87.0 fF
 
-The schematic's first estimate was 25 fF on va and 15 fF on x. The drawn va carries about twice that, most of it between the va straps and the vbp, input and x straps inside the P-unit and driver footprints. The input follower margin reads 56.2° at slow_cold on the extracted core against 56.0° on the schematic without wire loads (``signoff sim signoff/bulsia.toml ssf``, with and without ``--schematic``). The added wiring was not separated from the other differences of the extracted netlist (the drawn junction areas of each finger among them).
+x now carries about 150 fF of wiring, mostly to vss along the gate bars and straps of its four copy units, which is small beside the gate capacitance of MF and ML at 198 µm² each. The follower margins on the extracted core are 77.3° (input) and 76.0° (output) at slow_cold, with the wells (``signoff run signoff/bulsia.toml``).
 
-``signoff run signoff/gm_core.toml`` finds no DRC error in the kit's deck and an LVS match (43 devices and 28 nets on each side after merging), and catches the planted layout fault (tests/faults/md_well_tie_open.patch, whose driver wells float, fails LVS). ``make rules`` measures LU.b and the wide-metal spacing rules with layout/rules.py: the worst distance from an N+ area to a substrate tie is 7.26 µm (limit 20 µm) and no wide-line space is short. signoff does not take those two figures as rows of gm_core.toml (see signoff/pending), so ``make rules`` (layout/rules.py --check) gates them in CI. Antenna and density rules are not run, extraction is capacitance only (signoff's default), and the ports lie on interior Metal4 trunks, which a level above must bring out.
+The kit's Magic deck extracts no n-well junction, so the netlist that is signed off is written by layout/wells.py from the drawn GDS and Magic's netlist (the ``extracted`` key of gm_core in both configurations). The script traces every n-well through its n+ tie, contacts, vias and metal to a labelled net and adds one capacitor from that net to vss. The capacitor takes the kit's junction data at zero bias (70.13 aF/µm² of area and 471.3 aF/µm of edge), which overstates the junction at the bias that va holds. A well that reaches no label, or a net that Magic's netlist does not hold, stops the build. Each driver piece measures 57.24 µm² with 32.02 µm of edge and holds 19.1 fF, two to each va, and the P-unit well on vdd holds 386 fF. On the first drawing (one well of 141 µm² a driver, 32.5 fF) the wells took the input follower margin from 56.2° to 54.6° at slow_cold and the output follower margin by 2.1 to 2.4°, and changed no gain figure.
+
+``signoff run signoff/gm_core.toml`` finds no DRC error in the kit's deck and an LVS match (43 devices and 28 nets on each side after merging), holds the gain row of the drawn core at the four corners (−0.60 to +0.12 %), and catches the planted layout fault (tests/faults/md_well_tie_open.patch, whose driver wells float, fails LVS). ``make rules`` measures LU.b and the wide-metal spacing rules with layout/rules.py: the worst distance from an N+ area to a substrate tie is 13.6 µm (limit 20 µm) and no wide-line space is short. signoff does not take those two figures as rows of gm_core.toml (see signoff/pending), so ``make rules`` (layout/rules.py --check) gates them in CI. Antenna and density rules are not run, extraction is capacitance only (signoff's default), and the ports lie on interior Metal4 trunks, which a level above must bring out.
 
 Magic extracts the poly body of each rppd unit as a floating node of its own, with about 12 fF to vss and below 1 fF to its neighbours, which signoff ties off through 1e15 Ω. The rppd units themselves keep their third terminal on vss, and the kit's rppd model carries the body capacitance there (its postsim switch, which would take that capacitance out, is left at 0), so the drawn body capacitance is not counted twice on the resistor ends.
 
 Corners and mismatch
 --------------------
 
-The runs below are make targets outside CI. Each ran on the extracted gm_core with summer and bias from their schematics, nominal devices unless samples are named.
+The runs below are make targets outside CI, except where a row is named. Each ran on the extracted gm_core (with its well junctions) and summer and bias from their schematics, nominal devices unless samples are named.
 
 CMRR over 200 samples
-   ``make cmrr_200`` runs the cmrr bench at slow_cold with 200 mismatch samples. The per-sample CMRR has a mean of 87.3 dB and a sigma of 10.9 dB, so mean − 3σ is 54.6 dB against the 50 dB row. The output shift from vicm 0.3 to 0.45 V has a sigma of 132 µV, 13.2 µV at the input, against the 10 µV budget of the plan. The row holds, so no change was made. The schematic gave 57.6 dB, a sigma of 9.2 dB and 14.8 µV in the same run before the core was drawn. The same run shows the gain of the amplifier under mismatch, from the bench's ±15 mV sweep at 0.3 V: its sigma is 0.158 V/V (1.6 %), spread from 9.49 to 10.38 V/V over the 200 samples. The gain_error row holds on nominal devices only.
+   ``make cmrr_200`` runs the cmrr bench at slow_cold with 200 mismatch samples. The per-sample CMRR has a sigma of 9.3 dB, and mean − 3σ is 62.5 dB against the 50 dB row. The output shift from vicm 0.3 to 0.45 V has a sigma of 71 µV, 7.1 µV at the input, which meets the 10 µV budget of the plan (13.2 µV with the first sizes). The same run gives a gain sigma of 0.061 V/V (0.61 %) at vicm 0.3 V from the bench's ±15 mV sweep, against 1.6 % with the first sizes.
 
 Crossings
-   ``make crossings`` runs the short benches of every block at the four crossings that the specification's ranges allow. No block stopped working and every row held, so no crossing became a row of its own:
+   ``make crossings`` runs the short benches of every block at the crossings that the specification's ranges allow, with the skewed process corners at 1.14 V, hot with bcs passives and cold with wcs passives. sf at 85 C with bcs passives is a corner of every row (sf_hot), so it is not repeated here. The gain row takes its 30 samples at each crossing, and the headroom bench was run at the same crossings by ``signoff sim benches/crossings.toml headroom``. No block stopped working and every row held, so no crossing became a row of its own:
 
    .. list-table::
       :header-rows: 1
@@ -211,56 +418,105 @@ Crossings
         - ff, 85 C, 1.14 V, bcs
         - tt, bcs
         - tt, wcs
+        - sf, −40 C, 1.14 V, wcs
+        - fs, 85 C, 1.14 V, bcs
+        - fs, −40 C, 1.14 V, wcs
       * - function gain (9.5 to 10.5 V/V)
+        - 9.971
+        - 9.940
+        - 9.961
+        - 9.963
+        - 9.968
+        - 9.951
         - 9.972
-        - 9.942
-        - 9.962
-        - 9.964
-      * - gain error at vicm 0.3 and 0.45 V (±2.5 %)
-        - −0.28, +0.13
-        - −0.58, +0.78
-        - −0.38, +0.19
-        - −0.36, +0.03
+      * - gain error, mean ± 3σ of 30 samples, vicm 0.3 V (±2.5 %)
+        - −1.67, +1.04
+        - −1.60, +0.33
+        - −1.47, +0.63
+        - −1.54, +0.73
+        - −1.83, +1.12
+        - −1.48, +0.42
+        - −1.82, +1.20
+      * - gain error, as above, vicm 0.45 V
+        - −1.31, +1.41
+        - −1.08, +0.86
+        - −1.11, +1.01
+        - −1.28, +0.99
+        - −1.57, +1.40
+        - −1.04, +0.87
+        - −1.64, +1.40
       * - bandwidth (≥ 1 MHz)
-        - 3.67 MHz
-        - 3.35 MHz
-        - 3.51 MHz
-        - 2.10 MHz
+        - 3.85 MHz
+        - 3.62 MHz
+        - 3.75 MHz
+        - 2.29 MHz
+        - 2.34 MHz
+        - 3.64 MHz
+        - 2.35 MHz
       * - ICF phase margin (≥ 50°)
-        - 68.9°
+        - 61.2°
+        - 61.7°
+        - 61.7°
+        - 70.7°
         - 70.8°
-        - 70.0°
-        - 74.7°
+        - 60.8°
+        - 70.5°
       * - input and output follower margins (≥ 50°)
-        - 56.8°, 63.5°
-        - 59.8°, 65.6°
-        - 58.1°, 64.4°
-        - 57.6°, 64.2°
+        - 77.4°, 76.1°
+        - 78.3°, 77.1°
+        - 77.8°, 76.5°
+        - 77.8°, 76.5°
+        - 77.3°, 75.9°
+        - 78.3°, 77.1°
+        - 77.4°, 76.1°
+      * - least driver VSD, both common modes (≥ 0.2 V)
+        - 0.370 V
+        - 0.298 V
+        - 0.339 V
+        - 0.345 V
+        - 0.322 V
+        - 0.354 V
+        - 0.403 V
       * - out after the supply ramp (0.35 to 0.45 V)
-        - 0.39996 V
+        - 0.40005 V
+        - 0.40024 V
+        - 0.40014 V
+        - 0.40006 V
+        - 0.40003 V
+        - 0.40017 V
         - 0.39993 V
-        - 0.39998 V
-        - 0.39992 V
+      * - out with en low (0.295 to 0.305 V)
+        - 0.29999 V
+        - 0.30013 V
+        - 0.30000 V
+        - 0.30000 V
+        - 0.30000 V
+        - 0.29974 V
+        - 0.30000 V
       * - THD (≤ −50 dB)
-        - −90.4 dB
-        - −67.6 dB
-        - −82.5 dB
-        - −86.5 dB
+        - −88.2 dB
+        - −65.5 dB
+        - −81.1 dB
+        - −80.6 dB
+        - −84.2 dB
+        - −66.9 dB
+        - −81.9 dB
       * - supply current (row at tt only)
-        - 102.7 µA
-        - 174.7 µA
-        - 141.1 µA
-        - 109.5 µA
-
-   The input follower margin stays below the plan's 58° budget at most corners and crossings (56.2° at slow_cold), though its 50° row holds everywhere.
+        - 103.3 µA
+        - 175.8 µA
+        - 141.9 µA
+        - 110.2 µA
+        - 82.8 µA
+        - 171.5 µA
+        - 81.5 µA
 
 Supply ramps
-   ``make startup_ramps`` runs benches/startup_ramp.sp, the startup bench's checks after supply ramps of 1 µs, 100 µs, 1 ms and 10 ms, with vref from 10 Ω and from 100 Ω, at the three corners and the four crossings (56 cases). Its rows stand in benches/crossings.toml. A run that stops short prints ``completed = 0`` and exits with an error, so it is never read as a pass. Every case completed and held: out reads 0.39988 to 0.40000 V 100 µs after the ramp, Iref equals its settled value, the start-up branch carries at most 1.5 nA (fast_hot), out rests at 0.29996 to 0.30013 V with en low and returns to 0.4 V once en is high again. Iref reaches half its value at 0.47 V of supply at tt and 0.65 V at slow_cold on the 10 ms ramp, and at 0.86 V at slow_cold on the 100 µs ramp.
+   ``make startup_ramps`` runs benches/startup_ramp.sp, the startup bench's checks after supply ramps of 1 µs, 100 µs, 1 ms and 10 ms, with vref from 10 Ω and from 100 Ω, at the four corners and the seven crossings (88 cases; sf_hot was run on its own with ``signoff sim benches/crossings.toml startup_ramp --corner sf_hot`` before the target listed it). Its rows stand in benches/crossings.toml. A run that stops short prints ``completed = 0`` and exits with an error, so it is never read as a pass. Every case completed and held: out reads 0.39989 to 0.40036 V 100 µs after the ramp, Iref equals its settled value, the start-up branch carries at most 1.5 nA (fast_hot), and out rests at 0.29974 to 0.30052 V with en low and returns to 0.4 V once en is high again.
 
-   At ss, −40 C the start-up branch releases near 0.6 V of supply, while vbn is still about 0.05 V, and the beta multiplier then comes up by its own regeneration in about 2 µs. A transient whose step may grow to several µs on a slow ramp cannot follow that event and stops with 'timestep too small' (see the design failures), so the bench holds its step to 200 ns over the whole run. A step of 50 ns gave the same figures.
+   At ss, −40 C the start-up branch releases near 0.6 V of supply, while vbn is still about 0.05 V, and the beta multiplier then comes up by its own regeneration in about 2 µs. A transient whose step may grow to several µs on a slow ramp cannot follow that event and stops with 'timestep too small' (see the design failures), so the bench holds its step to 200 ns over the whole run.
 
 Supply current and the powered-down output
-   .. list-table:: supply bench (``signoff sim signoff/bulsia.toml supply --corner tt,slow_cold,fast_hot``) and startup bench (``signoff run signoff/bulsia.toml``)
+   .. list-table:: supply bench (``signoff sim signoff/bulsia.toml supply --corner tt,slow_cold,fast_hot,sf_hot``) and startup bench (``signoff run signoff/bulsia.toml``)
       :header-rows: 1
 
       * - corner
@@ -268,25 +524,29 @@ Supply current and the powered-down output
         - supply current, en low
         - out, en low
       * - tt
-        - 123.4 µA
-        - 27 nA
-        - 0.29997 V
+        - 124.2 µA
+        - 26 nA
+        - 0.30000 V
       * - slow_cold
-        - 79.8 µA
+        - 80.3 µA
         - 0.4 nA
-        - 0.29999 V
+        - 0.30000 V
       * - fast_hot
-        - 180.5 µA
-        - 150 nA
-        - 0.30013 V
+        - 181.6 µA
+        - 280 nA
+        - 0.30015 V
+      * - sf_hot
+        - 174.8 µA
+        - 117 nA
+        - 0.30052 V
 
-   The bias is constant-gm, so the supply current follows IB, and the specification limits it at tt alone. With en low the current is leakage, most of it through the four ML cascode branches of the ssf cells (vbc at vss), fed from the summer's sb pull-up and the sa mirror.
+   The bias is constant-gm, so the supply current follows IB, and the specification limits it at tt alone. With en low the current is leakage, most of it through the four ML cascode branches of the ssf cells (vbc at vss), fed from the summer's sb pull-up and the sa mirror. The copies, now 198 µm² each, leak more than the first ones (150 nA at fast_hot before the resize), and no row limits it.
 
-Gain spread with common mode at fast_hot
-   At fast_hot the gain error moves from −0.58 % at vicm 0.3 V to +0.79 % at 0.45 V, against 0.47 % at tt. The output cell always sits at vref (0.3 V), so the spread is the input cell's. Its cause is the output conductance of the short driver MD at low VSD. MD's VSD is vicm + VSG(MD) − VGS(MF), which at fast_hot and vicm 0.3 V is 0.19 to 0.23 V. There gds/gm of MD is 0.8 to 1.2 % against 0.5 % at 0.45 V (an operating point of the gain bench at fast_hot, schematic), and the follower gain of each cell is about 1 − gds/gm. A copy of the schematic with MD at the same W/L but twice and four times the length gave a spread of 0.99 % and 0.70 % (gain bench at fast_hot), while MSU at twice its length and the vbc lift removed changed it by less than 0.03 %. MD is kept at 0.5 µm, because its gate capacitance on va sets the follower margin, and the row holds with 1.7 % to spare.
+Gain spread with common mode
+   With the first sizes the gain error at fast_hot moved from −0.58 % at vicm 0.3 V to +0.79 % at 0.45 V, because the short driver sat at 0.19 to 0.23 V of VSD, where its output conductance is 0.8 to 1.2 % of its gm. The halved driver width and the lower VGS of the wider MF give it 0.30 V or more at fast_hot, and the spread there is now −0.60 to −0.10 % (``signoff run signoff/gm_core.toml``, gain_error_drawn). At sf_hot, where the output cell's driver kept 0.146 V, it is −0.57 to +0.12 % against −0.53 to +2.04 % before.
 
 Noise by device
-   The noise bench at tt, run once with a points-per-summary of 1 on the noise line, gives each device's share of the 63.2 µVrms (schematic, before the core was drawn):
+   The noise bench at tt, run once with a points-per-summary of 1 on the noise line, gives each device's share of the 63.2 µVrms (schematic, first sizes, before the core was drawn; not run again after the resize, which reads 65.5 µVrms at tt on the extracted core):
 
    .. list-table::
       :header-rows: 1
@@ -376,3 +636,18 @@ First layout of the core
 
 Model bench on a changed divider
    The first model bench took the divider to be exactly two rppd units on fb and stopped with an error on a copy with the planted divider fault, where three units touch fb (``signoff sim signoff/bulsia.toml model --corner tt`` on the patched copy). A divider slip that the bench cannot measure would never reach the model. Fixed by moving every rppd on fb to the divider's own net, at least two. On the same copy the bench then read a ratio of 0.11111 and a model gain of 8.966 V/V against 8.970 V/V from the transistors, and the tests split a flat core with a third unit on fb.
+
+Gain spread under mismatch
+   Over 30 samples the gain sigma was 1.57 % at slow_cold on the extracted core (``signoff sim signoff/bulsia.toml gain --corner slow_cold --samples 30 --at vicm=0.3``), so single parts reached −3.35 % and mean − 3σ −4.8 %, against the ±2.5 % of the untrimmed gain error. MF and ML (6 by 2.7 µm, gm/Id 15.6 at slow_cold) carried 92 % of the variance, because each cell's gm is their copy ratio. Fixed with MF and ML at 30 by 6.6 µm and the cell resistors at four times the area, and the ICF margin that this took was given back by one Rz unit (see Gain under mismatch and the next two notes). The row holds mean ± 3σ within −1.79 and +1.45 % at every corner (``signoff run signoff/bulsia.toml``).
+
+Driver headroom at sf, 85 C
+   At sf, 1.14 V, 85 C with bcs passives and vicm 0.45 V the gain error was +2.04 % and THD −56.5 dB on nominal devices, because the output cell's fb-half driver kept 0.146 V of VSD with out at 0.15 V (fast PMOS, slow NMOS, so a low VSG over a high VGS). Fixed with the driver at half its width (60 µm, a higher VSG in weak inversion) and the wider MF (a lower VGS): the least driver VSD at sf_hot is 0.271 V, and the gain error there −0.57 and +0.12 %. The P-unit VSD at slow_cold and vicm 0.45 V fell from 0.275 to 0.256 V in exchange. A row of the project's own (driver_headroom) now holds every driver at 0.2 V.
+
+ICF margin lost to the slower follower
+   With the larger copies the gate capacitance on x moved the follower's antiphase crossover from about 22 to 4 MHz at fast_hot. The output cell's follower is inside the ICF loop, and its margin fell from 71.7° to 52.6° at fast_hot and 51.9° at sf_hot (``signoff sim`` on a copy of the schematic), below the 58° of the plan. Two Rz units (10 kΩ) gave 56.6°. Fixed with one unit (20 kΩ), whose left-half-plane zero near 7 MHz leads the follower pole: 62.4° at fast_hot and 61.6° at sf_hot on the extracted core, and 2.36 MHz of bandwidth at slow_cold. A larger Cc was not used, because it took the bandwidth at slow_cold to 2.0 MHz or less.
+
+Divider units at twice the width
+   The divider's ratio carries 0.24 % of gain sigma at slow_cold, the largest share after the copies. Units of 2 by 155.2 µm in the divider took the whole sigma from 0.575 to 0.566 % only, and put enough body capacitance on fb to cost 5.6° of ICF margin at fast_hot (58.3°), so the divider keeps the unit size.
+
+Operating point through a fallback
+   Two gain-bench runs (a slow_cold sample and a hot sample at vicm 0.45 V) reached their operating point only through ngspice's fallbacks, and tt, vicm 0.3 V, sample 10 failed both gmin steppings in the gain and the offset bench. The circuit has one operating point: five node sets from opposite states, gmin and source stepping and a 100 µs supply ramp all land within 15 µV at out, and the bias alone solves directly. The first Newton iterations throw the rppd ends far outside the model's range, and the nodes joined only through rppd units (the divider, and nshunt and comp) then leave the matrix as singular. Node sets of the bias lines, gentler gmin stepping and a zero input at the start only moved the failures between samples. Fixed in the gain and offset benches with ``.option rshunt=1e12``, 1 TΩ from every node to ground: over 480 runs at four corners no matrix was singular and no stepping failed, and no figure moved by more than 0.0001 % (``signoff sim signoff/bulsia.toml gain offset --corner tt,slow_cold,fast_hot,sf_hot``).

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who had no part in it and read only the requirements and the plan. They worked concrete cases through it at the worst corners and reported the faults they could show. A second reading of the plan later added DR-11. The cascodes that the first simulations called for (DR-12) changed the architecture, and that change was reviewed the same way, by a reviewer who read only the requirements, the plan and the change (DR-13, DR-14). The first circuit was then reviewed on the schematic at its corners (RV-1 to RV-7). Each finding below keeps its failing case, its severity, what was done and the bench or run that covers it. Runs marked outside CI are recorded in the design notes when they are made.
+The plan was reviewed before any circuit existed, by reviewers who had no part in it and read only the requirements and the plan. They worked concrete cases through it at the worst corners and reported the faults they could show. A second reading of the plan later added DR-11. The cascodes that the first simulations called for (DR-12) changed the architecture, and that change was reviewed the same way, by a reviewer who read only the requirements, the plan and the change (DR-13, DR-14). The first circuit was then reviewed on the schematic at its corners (RV-1 to RV-7), and the amplifier with its drawn and extracted core over mismatch and at the skewed process corners (RV-8 to RV-13). Each finding below keeps its failing case, its severity, what was done and the bench or run that covers it. Runs marked outside CI are recorded in the design notes when they are made.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,34 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
      - minor
      - Found: the short driver's output conductance at low VSD. At fast_hot and vicm 0.3 V the drivers sit at 0.19 to 0.23 V of VSD, where gds/gm is 0.8 to 1.2 %, against 0.5 % at 0.45 V, so the follower gain of the two cells no longer matches. No change, because a longer driver puts more gate capacitance on va and costs follower margin (the first driver, 160 µm by 1 µm, had 36°), and the row holds at +0.79 %.
      - gain bench at vicm 0.3 and 0.45 V, every corner
+
+   * - RV-8
+     - The gain_error row held on nominal devices only, though the gain error is untrimmed. Over 30 samples the gain sigma was 1.57 % at slow_cold (extracted core), so single parts reached −3.35 % and mean − 3σ about −4.8 %. MF and ML (16 µm² at gm/Id 10, 15.6 at slow_cold) carried 1.37 % of the 1.43 % sigma of the schematic.
+     - serious
+     - The row now takes 30 samples at every corner and holds mean ± 3σ. MF and ML grew to 198 µm² at W/L 4.5, the cell resistors to twice the unit width, and one Rz unit restores the ICF margin that the slower follower took. Gain sigma at slow_cold is 0.50 %, and mean ± 3σ stays within −1.79 and +1.45 % at every corner.
+     - gain bench (gain_error, 30 samples, four corners, both common modes); per-group split in the design notes
+   * - RV-9
+     - At sf, 1.14 V, 85 C with bcs passives and vicm 0.45 V the gain error was +2.04 % on nominal devices and THD −56.5 dB, because the output cell's driver kept 0.146 V of VSD with out at 0.15 V.
+     - serious
+     - sf_hot is a corner of every row. The driver was halved in width (higher VSG) and the wider MF runs at a lower VGS, so the least driver VSD is 0.271 V at sf_hot. The gain error there is −0.57 and +0.12 % and THD −66.8 dB. A row of the project's own holds every driver's VSD at 0.2 V or more at every corner.
+     - headroom bench (driver_headroom), gain and thd benches at sf_hot; crossings with sf and fs
+   * - RV-10
+     - The drawing did not keep the matching that the simulation assumes. MF a to d then ML a to d stood in one row without dummies, each copy 32 µm from its follower, and the MD and MS cross-quads were one device a half on a diagonal.
+     - serious
+     - Redrawn. MF and ML are two units each, run MF ML ML MF up a common-centroid array of eight rows with dummy rows and end dummies, and MD and MS are split in two a half on diagonals about one centre.
+     - layout/gm_core.py and its matching table in the design notes; gm_core.toml (DRC, LVS, gain_error_drawn at four corners)
+   * - RV-11
+     - The kit's Magic deck extracts no n-well junction, so each driver well on va (141 µm² and 48 µm of edge, 32.5 fF at zero bias) was missing. With it the input follower margin at slow_cold fell by 1.7° to 54.6°.
+     - minor
+     - layout/wells.py adds every well's junction capacitance at zero bias, from its drawn area and edge, to the netlist that signoff simulates. The eight driver pieces now hold 19.1 fF each, two on each va, and the follower margins are 77.3° and 76.0° at slow_cold with them.
+     - ssf bench and its per-mode rows, every corner, on the netlist with wells
+   * - RV-12
+     - Out after en rises with the supply up, out with en low and the start-up branch current were printed by the startup bench and held by no row.
+     - minor
+     - Rows of the project's own: out after re-enable 0.35 to 0.45 V, out with en low within 5 mV of vref, start-up branch current at most 5 nA, at every corner.
+     - startup bench (startup_reenabled, startup_disabled, startup_branch_off)
+   * - RV-13
+     - Two gain-bench runs (a slow_cold and a hot sample at vicm 0.45 V) reached their operating point only through ngspice's fallbacks, and in the review's own run tt, vicm 0.3 V, sample 10 failed both gmin steppings.
+     - minor
+     - Numerical, not a second state. Node sets from opposite states, both steppings and a supply ramp all reach one operating point, and the bias alone solves directly. The first iterations throw the rppd ends out of the model's range and the divider nodes, joined only through rppd, leave the matrix as singular. The gain and offset benches now shunt every node with 1 TΩ (``.option rshunt``), which moves no figure by more than 0.0001 % and left no singular matrix and no failed stepping in 480 runs.
+     - gain and offset benches at every corner over 30 samples, their run logs
