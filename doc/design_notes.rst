@@ -133,7 +133,7 @@ Each group's share was found with the gain bench at slow_cold and vicm 0.3 V ove
 
 The copies carried 92 % of the variance, so they were sized first. Area alone at the first W/L (2.2) needs about 150 µm² a device for 0.5 % (18 by 8.1 µm below), and its gate capacitance then costs 20° of ICF margin. Half the W/L (less gm/Id) would raise VGS by an estimated 90 mV at sf_hot, which the driver headroom cannot give. MF and ML were therefore made wider as well as larger: 30 µm by 6.6 µm (198 µm², W/L 4.5, gm/Id 20 at slow_cold and 11 at sf_hot). The cell resistors went to twice the unit width and length (same value, four times the area), which halves their share. The divider was left at the unit size, because the same change there (tried below) costs 5.6° of ICF margin at fast_hot for 0.01 % of sigma.
 
-The gate capacitance on x slows each follower loop: its in-phase crossover fell from 46 to 8 MHz and its antiphase crossover, which carries the signal, from 25 to 4 MHz (tt). The follower margins rose (the x pole is more dominant), but the output cell's follower pole sits in the ICF loop and took its margin from 72° to 53° at fast_hot. One Rz unit (20 kΩ) in place of four places a left-half-plane zero near 7 MHz against it and brings the margin back to 62°.
+The gate capacitance on x slows each follower loop: its in-phase crossover fell from 46 to 8 MHz and its antiphase crossover, which carries the signal, from 25 to 4 MHz (tt). The follower margins rose (the x pole is more dominant), but the output cell's follower pole sits in the ICF loop and took its margin from 72° to 53° at fast_hot. One Rz unit (20 kΩ) in place of four places a left-half-plane zero near 7 MHz against it and brings the margin back to 62°. The plan's line for the follower loops (a crossover of eight times the ICF crossover) is therefore missed, at about 2.3 times in antiphase, while the ICF margin keeps the plan's 58° at every corner and crossing.
 
 .. list-table:: sizes tried (MF and ML w/l, driver w, other changes), schematic, ``signoff sim`` on copies outside the repository
    :header-rows: 1
