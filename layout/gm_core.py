@@ -1,63 +1,16 @@
-import math
 import os
+import sys
 
-import pya
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import TRACK, Sheet, read_sizes, size  # noqa: E402
 
-LAYERS = {"GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
-          "Metal4": (50, 0), "Metal4.text": (50, 25), "NWell": (31, 0)}
-# routing grid and wire width, um
-TRACK = 0.8
-WIRE = 0.3
-SCALE = {"u": 1.0, "n": 1e-3, "m": 1e3}
-
-layout = pya.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("gm_core")
-
-pins = {}
-taken_columns = {}
-taken_rows = {}
+sheet = Sheet("gm_core")
+draw, place, mos, tap, resistor, wire = sheet.draw, sheet.place, sheet.mos, sheet.tap, sheet.resistor, sheet.wire
+width = sheet.width
 
 # half: cell, side, driver gate, copy cascode drain
 halves = {"a": ("xin", "p", "inp", "sa"), "b": ("xin", "n", "inn", "sb"),
           "c": ("xout", "p", "fb", "sb"), "d": ("xout", "n", "vref", "sa")}
-
-
-def micrometres(text, where):
-    try:
-        if text[-1] in SCALE:
-            return float(text[:-1]) * SCALE[text[-1]]
-        return float(text) * 1e6
-    except (ValueError, IndexError):
-        raise RuntimeError(f"{where}: cannot read the size {text!r}")
-
-
-def read_sizes(path):
-    sizes = {}
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            words = line.split("$")[0].split()
-            if not words or not words[0].lower().startswith("x"):
-                continue
-            values = dict(word.split("=", 1) for word in words if "=" in word)
-            where = f"{path}:{number}"
-            found = {key: micrometres(values[key], where) for key in ("w", "l") if key in values}
-            if len(found) < 2:
-                raise RuntimeError(f"{where}: {words[0]} has no w and l")
-            found["ng"] = int(values.get("ng", "1"))
-            sizes[words[0].lower()] = found
-    return sizes
-
-
-def size(sizes, name, parts=1):
-    if name not in sizes:
-        raise RuntimeError(f"no {name} in the schematic")
-    w, l, ng = sizes[name]["w"], sizes[name]["l"], sizes[name]["ng"]
-    if ng % parts:
-        raise RuntimeError(f"{name} has ng={ng}, which does not split into {parts}")
-    return w / parts, l, ng // parts
-
 
 ssf = read_sizes("cells/ssf.spice")
 divider = read_sizes("cells/divider.spice")
@@ -66,137 +19,6 @@ divider = read_sizes("cells/divider.spice")
 def net(half, name):
     cell, side = halves[half][:2]
     return f"{cell}_{name}{side}"
-
-
-def draw(layer, x1, y1, x2, y2):
-    top.shapes(layout.layer(*LAYERS[layer])).insert(pya.DBox(x1, y1, x2, y2))
-
-
-def variant(kind, params):
-    return layout.create_cell(kind, "SG13_dev", params)
-
-
-def place(name, params, x, y):
-    cell = variant(name, params)
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
-    return cell
-
-
-def mos_params(w, l, ng):
-    return {"w": f"{w:g}u", "l": f"{l:g}u", "ng": str(ng)}
-
-
-def width(kind, w, l, ng):
-    return variant(kind, mos_params(w, l, ng)).dbbox().width()
-
-
-def boxes(cell, layer, x, y):
-    index = layout.find_layer(*LAYERS[layer])
-    found = [item.shape().dbbox().transformed(item.dtrans()) for item in cell.begin_shapes_rec(index).each()]
-    return [box.moved(x, y) for box in found if not box.empty()]
-
-
-def via(bottom, upper, x, y, count=1):
-    place("via_stack", {"b_layer": bottom, "t_layer": upper, "vn_columns": 1, "vn_rows": count}, x, y)
-
-
-def pin(name, x1, y1, x2, y2, least=2.0):
-    middle = (x1 + x2) / 2
-    x1, x2 = min(x1, middle - least / 2), max(x2, middle + least / 2)
-    draw("Metal2", x1, y1, x2, y2)
-    pins.setdefault(name, []).append(pya.DBox(x1, y1, x2, y2))
-
-
-def mos(kind, w, l, ng, x, y, drain, gate, source, well_tie=False, reach=None, least=2.0):
-    cell = place(kind, mos_params(w, l, ng), x, y)
-    finger = w / ng
-    strips = sorted({(box.left, box.right) for box in boxes(cell, "Metal1", x, y) if abs(box.height() - finger) < 1e-3})
-    gates = sorted({(box.left, box.right) for box in boxes(cell, "GatPoly", x, y) if box.height() > finger})
-
-    def strap(name, x1, y1, x2, y2):
-        # vss straps of an array run out to its side spines, so they take no drop
-        if reach and name == "vss":
-            draw("Metal2", min(x1, reach[0]), y1, max(x2, reach[1]), y2)
-        else:
-            pin(name, x1, y1, x2, y2, least)
-
-    # gate bar
-    draw("GatPoly", gates[0][0], y - 0.7, gates[-1][1], y - 0.18)
-    for left, right in gates:
-        middle = (left + right) / 2
-        draw("Cont", middle - 0.08, y - 0.62, middle + 0.08, y - 0.46)
-        via("Metal1", "Metal2", middle, y - 0.54)
-    draw("Metal1", gates[0][0], y - 0.67, gates[-1][1], y - 0.41)
-    strap(gate, gates[0][0], y - 0.74, gates[-1][1], y - 0.34)
-
-    # source and drain straps
-    band = min(0.8, (finger - 1.0) / 2)
-    count = int((band + 0.12) / 0.41)
-    for group, terminal, low in ((strips[0::2], source, y + 0.3), (strips[1::2], drain, y + finger - 0.3 - band)):
-        for left, right in group:
-            via("Metal1", "Metal2", (left + right) / 2, low + band / 2, count)
-        end = group[-1][1]
-        if well_tie and terminal == source:
-            # with an odd finger count the last strip is a drain, so the tie goes past it
-            end = strips[-1][1]
-            place("ntap1", {"w": "1u", "l": f"{finger:g}u"}, end + 0.9, y)
-            via("Metal1", "Metal2", end + 1.4, low + band / 2, count)
-            end += 1.9
-            draw("NWell", x - 0.31, y - 0.31, end + 0.31, y + finger + 0.31)
-        strap(terminal, group[0][0], low, end, low + band)
-
-
-def tap(kind, name, x1, x2, y):
-    place(kind, {"w": f"{x2 - x1:.2f}u", "l": "1u"}, x1, y)
-    for n in range(int((x2 - x1 - 0.6) / 2.0) + 1):
-        via("Metal1", "Metal2", x1 + 0.4 + n * 2.0, y + 0.5)
-    pin(name, x1 + 0.2, y + 0.3, x2 - 0.2, y + 0.7)
-
-
-def resistor(x, y, w, l, bottom, upper):
-    place("rppd", {"w": f"{w:g}u", "l": f"{l:g}u"}, x - w / 2, y)
-    for end, name in ((y - 0.28, bottom), (y + l + 0.28, upper)):
-        via("Metal1", "Metal2", x, end)
-        pin(name, x - 0.4, end - 0.2, x + 0.4, end + 0.2)
-
-
-def free(taken, index, low, high, name):
-    return all(other == name or high < start or low > end for start, end, other in taken.get(index, []))
-
-
-def wire(name, y):
-    terminals = pins[name]
-    row = round(y / TRACK)
-    while not free(taken_rows, row, min(box.left for box in terminals) - 2, max(box.right for box in terminals) + 2, name):
-        row += 1
-    y = row * TRACK
-
-    # one metal3 drop from each pin, in the free column nearest the middle of the net
-    target = sum(box.center().x for box in terminals) / len(terminals)
-    drops = []
-    for box in terminals:
-        middle = box.center().y
-        low, high = min(middle, y) - 0.5, max(middle, y) + 0.5
-        choices = range(math.ceil((box.left + 0.15) / TRACK), math.floor((box.right - 0.15) / TRACK) + 1)
-        column = next((index for index in sorted(choices, key=lambda index: abs(index * TRACK - target))
-                       if free(taken_columns, index, low, high, name)), None)
-        if column is None:
-            raise RuntimeError(f"no free column for {name} at {box}")
-        taken_columns.setdefault(column, []).append((low, high, name))
-        x = column * TRACK
-        drops.append(x)
-        if abs(middle - y) < 1e-6:
-            via("Metal2", "Metal4", x, y)
-            continue
-        via("Metal2", "Metal3", x, middle)
-        via("Metal3", "Metal4", x, y)
-        draw("Metal3", x - WIRE / 2, min(middle, y, (middle + y) / 2 - 0.3), x + WIRE / 2, max(middle, y, (middle + y) / 2 + 0.3))
-
-    # metal4 trunk
-    start, end = min(drops), max(drops)
-    taken_rows.setdefault(row, []).append((start - 0.6, end + 0.6, name))
-    draw("Metal4", min(start - 0.2, (start + end) / 2 - 0.5), y - WIRE / 2, max(end + 0.2, (start + end) / 2 + 0.5), y + WIRE / 2)
-    top.shapes(layout.layer(*LAYERS["Metal4.text"])).insert(pya.DText(name, pya.DTrans(pya.DVector((start + end) / 2, y))))
 
 
 def device(role, half):
@@ -350,12 +172,4 @@ for n in range(1, 9):
 wire("vss", ties[2] + 0.4)
 wire("vdd", taps[1] + 0.4)
 
-# variants measured for their widths and never placed are dropped
-for cell in layout.top_cells():
-    if cell.cell_index() != top.cell_index():
-        layout.delete_cell(cell.cell_index())
-
-options = pya.SaveLayoutOptions()
-options.gds2_write_timestamps = False
-os.makedirs("build/gds", exist_ok=True)
-layout.write("build/gds/gm_core.gds", options)
+sheet.write("build/gds/gm_core.gds")
