@@ -76,7 +76,7 @@ class Sheet:
 
     def place(self, name, params, x, y):
         cell = self.variant(name, params)
-        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
         return cell
 
     def width(self, kind, w, l, ng):

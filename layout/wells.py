@@ -94,6 +94,14 @@ def connectivity(layout, top, layer_map):
             raise WellError(f"the kit's layer map has no {name}")
         return layout.layer(*layer_map[name])
 
+    # signoff keeps the top cell's labels alone, so the labels inside placed blocks name nothing here either
+    for name in METALS:
+        text = layout.find_layer(*layer_map[name + ".text"]) if name + ".text" in layer_map else None
+        if text is None:
+            continue
+        for cell in layout.each_cell():
+            if cell.cell_index() != top.cell_index():
+                cell.shapes(text).clear()
     top.flatten(-1, True)
     extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     nwell = extractor.make_layer(index("NWell.drawing"), "nwell")

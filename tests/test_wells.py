@@ -190,6 +190,37 @@ def test_placed_cell(tmp_path):
     assert capacitors(out) == [("xin_van", pytest.approx(junction(200, 60), rel=1e-4))]
 
 
+@pytest.mark.parametrize("top_label", ["xin_van", None])
+def test_labels_of_a_placed_block_name_nothing(top_label, tmp_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("gm_core")
+    block = layout.create_cell("block")
+    lines = read_case("one_well")
+    for words in lines:
+        if words[0] == "NWell":
+            block.shapes(layout.layer(*LAYERS["NWell"])).insert(db.DBox(*[float(word) for word in words[1:5]]))
+    block.shapes(layout.layer(*LAYERS["Activ"])).insert(db.DBox(2, 2, 3, 3))
+    for name in ("Cont", "Via1", "Via2", "Via3"):
+        block.shapes(layout.layer(*LAYERS[name])).insert(db.DBox(2.4, 2.4, 2.6, 2.6))
+    for name in ("Metal1", "Metal2", "Metal3", "Metal4"):
+        block.shapes(layout.layer(*LAYERS[name])).insert(db.DBox(2, 2, 3, 3))
+    block.shapes(layout.layer(*LAYERS["Metal4.text"])).insert(db.DText("xin_vap", 2.5, 2.5))
+    top.insert(db.DCellInstArray(block.cell_index(), db.DTrans(db.DVector(10, 0))))
+    if top_label:
+        top.shapes(layout.layer(*LAYERS["Metal4.text"])).insert(db.DText(top_label, 12.5, 2.5))
+    gds = tmp_path / "placed.gds"
+    layout.write(str(gds))
+    out = tmp_path / "wells.spice"
+    result = run_wells(gds, os.path.join(CASES, "core.spice"), out)
+    if top_label:
+        assert result.returncode == 0, result.stderr
+        assert capacitors(out) == [("xin_van", pytest.approx(junction(200, 60), rel=1e-4))]
+    else:
+        assert result.returncode != 0
+        assert "tied to no labelled net" in result.stderr
+
+
 # written netlist
 
 def test_netlist_is_copied_with_the_junctions_before_its_end(tmp_path):
