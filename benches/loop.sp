@@ -1,6 +1,6 @@
 bulsia icf loop gain and phase margin, probe at out
 
-.include ../cells/gm_core.spice
+.include ../cells/bulsia.spice
 
 vdd vdd 0 {vdd}
 ven en_src 0 {vdd}

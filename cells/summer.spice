@@ -20,9 +20,4 @@ xsinkoff nsink en vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ 2 mv at 23 ua, stacks
 xnull sb comp vss rppd w=1u l=77.6u $ rppd unit, 20 kohm puts a left-half-plane zero near 7 mhz against the output cell's follower pole
 xmiller comp out cap_cmim w=31.6u l=31.6u $ 1.5 pF, bottom plate on the driven out node
 
-* wire load estimate
-cwire_sa sa vss 20f
-cwire_sb sb vss 20f
-cwire_out out vss 30f $ also covers the cmim bottom plate
-
 .ends summer
