@@ -43,10 +43,4 @@ xcaslift nlift vss vss rppd w=1u l=77.6u $ rppd unit, about 80 mV of vds margin 
 xpullup vbp en vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ clears vbp, long for leakage
 xpulldown vbn enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ clears vbn, short nmos leaks least
 xcasdown vbc enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ clears vbc, cuts every ml branch when off
-
-* wire load estimates
-cwirep vbp vss 20f $ estimate, bias line across the core
-cwiren vbn vss 20f $ estimate, bias line across the core
-cwirec vbc vss 20f $ estimate, bias line across the core
-cwireres ndeg vss 10f $ estimate, resistor routing
 .ends bias
