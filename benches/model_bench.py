@@ -155,12 +155,19 @@ def summer_deck(header, netlist, split, vdd):
     return "\n".join(lines) + "\n"
 
 
-def bench_deck(name, header, netlist):
-    """A deck of benches/ as it stands, with the cells that signoff supplies in place of its includes."""
+def bench_deck(name, header, netlist, cells=None, mend=None):
+    """A deck of benches/ as it stands, with the cells that signoff supplies in place of its includes.
+
+    cells is the text placed after the netlist (the top level alone by default), and mend, where
+    given, rewrites the rest of the deck.
+    """
     with open(os.path.join(ROOT, "benches", name + ".sp")) as handle:
         lines = handle.read().splitlines()
-    body = [line for line in lines[1:] if not line.lower().startswith(".include")]
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", top_level()] + body) + "\n"
+    body = "\n".join(line for line in lines[1:] if not line.lower().startswith(".include"))
+    if mend is not None:
+        body = mend(body)
+    cells = top_level() if cells is None else cells
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", cells, body]) + "\n"
 
 
 def simulate(folder, name, text):
