@@ -2,6 +2,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BLOCKS := gm_core summer bias
 BENCHES := function gain cmrr offset ac loop ssf startup thd supply headroom noise
 CROSSINGS := ss_cold_low_bcs,ff_hot_low,tt_bcs,tt_wcs,sf_cold_low,fs_hot_low,fs_cold_low
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout KLAYOUT_HOME=$(CURDIR)/build/klayout
@@ -11,22 +12,32 @@ KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout KLAYOUT_HOM
 setup:
 	@bash scripts/setup.sh
 
+# the top level places the blocks' GDS, so it is drawn last
 gds: setup
 	@mkdir -p build/gds build/klayout
-	$(KLAYOUT_ENV) klayout -zz -r layout/gm_core.py
+	@for cell in $(BLOCKS) bulsia; do \
+	  echo "$(KLAYOUT_ENV) klayout -zz -r layout/$$cell.py"; \
+	  $(KLAYOUT_ENV) klayout -zz -r layout/$$cell.py || exit 1; \
+	done
 
-# magic's deck extracts no n-well junction, so wells.py adds one for each well to the netlist that signoff simulates.
+# magic's deck extracts no n-well junction, so wells.py adds one for each well to the netlists that signoff simulates.
 # extract runs with the wells entry empty, because with it set signoff copies that netlist instead of extracting.
 layout: gds
 	signoff extract -D wells= signoff/gm_core.toml gm_core
 	python3 layout/wells.py
+	signoff extract -D wells= signoff/bulsia_drawn.toml bulsia
+	python3 layout/wells.py --gds build/gds/bulsia.gds --netlist build/extracted/bulsia.spice --out build/wells/bulsia.spice
 
 # signoff drops the figures of a command bench that reads no netlist, so the rule figures gate here too
 rules: gds
-	python3 layout/rules.py --check
+	@for cell in $(BLOCKS) bulsia; do \
+	  echo "python3 layout/rules.py build/gds/$$cell.gds --check"; \
+	  python3 layout/rules.py build/gds/$$cell.gds --check || exit 1; \
+	done
 
 picture: gds
 	python3 layout/picture.py
+	python3 layout/picture.py build/gds/bulsia.gds doc/bulsia_layout.png --outline gm_core --outline summer --outline bias
 
 # the whole amplifier at tt, every bench once, nominal devices
 # signoff sim drops a row's vicm points when --samples 0 is given, so offset names them again

@@ -1,4 +1,5 @@
-# generates doc/gm_core_layout.png from build/gds/gm_core.gds in the kit's layer colours
+# generates the layout pictures in doc/ from the built GDS in the kit's layer colours
+import argparse
 import os
 import sys
 
@@ -10,9 +11,27 @@ LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT") or "/opt/pdk",
 WIDTH = 800
 
 
+def outline(view, box, name):
+    frame = lay.Annotation()
+    frame.p1 = db.DPoint(box.left, box.bottom)
+    frame.p2 = db.DPoint(box.right, box.top)
+    frame.outline = lay.Annotation.OutlineBox
+    frame.style = lay.Annotation.StyleLine
+    frame.fmt = frame.fmt_x = frame.fmt_y = ""
+    view.insert_annotation(frame)
+    title = lay.Annotation()
+    title.p1 = title.p2 = db.DPoint(box.left + 0.02 * box.width(), box.top - 0.03 * box.height())
+    title.fmt = name
+    view.insert_annotation(title)
+
+
 def main(argv):
-    gds = argv[1] if len(argv) > 1 else "build/gds/gm_core.gds"
-    png = argv[2] if len(argv) > 2 else "doc/gm_core_layout.png"
+    parser = argparse.ArgumentParser(prog="picture.py")
+    parser.add_argument("gds", nargs="?", default="build/gds/gm_core.gds")
+    parser.add_argument("png", nargs="?", default="doc/gm_core_layout.png")
+    parser.add_argument("--outline", action="append", default=[], metavar="CELL", help="frame and name a placed block")
+    options = parser.parse_args(argv[1:])
+    gds, png, blocks = options.gds, options.png, options.outline
     if not os.path.isfile(gds):
         print(f"picture: no GDS at {gds}", file=sys.stderr)
         return 1
@@ -21,14 +40,28 @@ def main(argv):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
+    view.set_config("ruler-color", "#000000")
     index = view.load_layout(gds, True)
     view.load_layer_props(LAYER_PROPERTIES)
     view.max_hier()
 
-    box = view.cellview(index).cell.dbbox()
+    top = view.cellview(index).cell
+    box = top.dbbox()
     if box.empty() or box.width() <= 0 or box.height() <= 0:
         print(f"picture: {gds} has nothing drawn", file=sys.stderr)
         return 1
+
+    # block outlines with their names
+    found = set()
+    for instance in top.each_inst():
+        if instance.cell.name in blocks:
+            outline(view, instance.dbbox(), instance.cell.name)
+            found.add(instance.cell.name)
+    missing = sorted(set(blocks) - found)
+    if missing:
+        print(f"picture: {gds} places no {', '.join(missing)}", file=sys.stderr)
+        return 1
+
     box = box.enlarged(0.02 * box.width(), 0.02 * box.height())
     height = max(1, round(WIDTH * box.height() / box.width()))
     view.save_image_with_options(png, WIDTH, height, 0, 0, 0, box, False)
