@@ -37,7 +37,7 @@ rules: gds
 
 picture: gds
 	python3 layout/picture.py
-	python3 layout/picture.py build/gds/bulsia.gds doc/bulsia_layout.png --outline gm_core --outline summer --outline bias
+	python3 layout/picture.py build/gds/bulsia.gds doc/bulsia_layout.png --width 480 --outline gm_core --outline summer --outline bias
 
 # the whole amplifier at tt, every bench once, nominal devices
 # signoff sim drops a row's vicm points when --samples 0 is given, so offset names them again

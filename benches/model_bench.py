@@ -27,6 +27,7 @@ VF_STEP = 0.015
 OUT_LOW, OUT_HIGH = 0.15, 0.45
 NUMBER = re.compile(r"^raw (\w+) = (\S+)$")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
+BLOCKS = ("gm_core", "summer", "bias")
 PARAMETERS = ("gain_vv", "offset_v", "pole_hz", "cm_vv", "idd_a", "idd_off_a", "out_min_v", "out_max_v")
 
 
@@ -284,12 +285,21 @@ def model_gain(cells, loop):
     return cells["gm_in"] / (cells["gm_out"] * cells["divider_ratio"]) * t0 / (1 + t0)
 
 
-def core_source(text):
-    """Say whether the netlist's gm_core was extracted from the layout."""
-    for line in text.splitlines():
-        if line.startswith("*") and "gm_core" in line and "extracted" in line:
-            return "gm_core from its extracted layout"
-    return "gm_core from its schematic"
+def netlist_source(text):
+    """Say which blocks of the netlist were extracted from their layouts."""
+    lines = text.splitlines()
+    extracted = [block for block in BLOCKS if any(line.startswith(f"* {block}, extracted") for line in lines)]
+    schematic = [block for block in BLOCKS if block not in extracted]
+    parts = []
+    if extracted:
+        parts.append(f"{words(extracted)} from the extracted layout")
+    if schematic:
+        parts.append(f"{words(schematic)} from the schematic")
+    return ", ".join(parts)
+
+
+def words(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
 def write_parameters(path, parameters, corner, source):
@@ -356,7 +366,7 @@ def main():
         parameters = dict(cells, **loop, **supply_parameters(raw, summer))
         parameters["gain_vv"] = model_gain(cells, loop)
         parameter_file = os.path.join(folder, "bulsia.params")
-        write_parameters(parameter_file, parameters, corner, core_source(text))
+        write_parameters(parameter_file, parameters, corner, netlist_source(text))
 
         # the comparison
         output, returncode = simulate(folder, "function", bench_deck("function", header, netlist))

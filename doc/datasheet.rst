@@ -1,7 +1,7 @@
 bulsia datasheet
 ================
 
-bulsia is an indirect-current-feedback instrumentation amplifier for IHP SG13G2 with a fixed gain of 10 V/V. It senses a shunt at 0.3 to 0.45 V of common mode with ±15 mV full scale and drives 0.15 to 0.45 V into 2 pF around a 0.3 V reference. Two equal super-source-follower (SSF) transconductors convert the input and a tenth of the output into currents, a current-mirror summing stage compares them, and a class-A output closes the loop, so the gain is set by a 9:1 rppd divider. A constant-gm beta multiplier biases every stage. The amplifier is built from sg13_lv MOS, rppd resistors and one cmim capacitor. The core (both SSF cells and the divider) is drawn, and its extracted netlist, with the junction of every n-well added, is simulated with the summing stage and the bias from their schematics.
+bulsia is an indirect-current-feedback instrumentation amplifier for IHP SG13G2 with a fixed gain of 10 V/V. It senses a shunt at 0.3 to 0.45 V of common mode with ±15 mV full scale and drives 0.15 to 0.45 V into 2 pF around a 0.3 V reference. Two equal super-source-follower (SSF) transconductors convert the input and a tenth of the output into currents, a current-mirror summing stage compares them, and a class-A output closes the loop, so the gain is set by a 9:1 rppd divider. A constant-gm beta multiplier biases every stage. The amplifier is built from sg13_lv MOS, rppd resistors and one cmim capacitor. Every block is drawn and the three are placed and wired in one top cell (155.4 by 264.7 µm, 41,127 µm²) with seven labelled pins on Metal4. The figures come from the three extracted blocks, with the junction of every n-well added.
 
 Block diagram
 -------------
@@ -74,7 +74,7 @@ The figures below are given at four corners. tt is tt devices, 1.2 V, 27 C. slow
 Electrical characteristics
 --------------------------
 
-"Extracted" means gm_core from its extracted layout with summer and bias from their schematics. Nominal devices unless samples are named. The runs are listed after the table.
+"Extracted" means the three blocks (gm_core, summer and bias) from their extracted layouts, and "top level" the extracted top cell with its wiring between the blocks. Nominal devices unless samples are named. The runs are listed after the table.
 
 .. list-table::
    :header-rows: 1
@@ -94,17 +94,24 @@ Electrical characteristics
      - 9.5 to 10.5 V/V
      - extracted
      - A
+   * - gain, full-scale steps, whole amplifier drawn
+     - as above
+     - 9.962 V/V
+     - 9.940 V/V (fast_hot)
+     - 9.5 to 10.5 V/V (own row)
+     - top level
+     - H
    * - gain error, mean − 3σ and mean + 3σ
      - vd ±15 mV, 30 samples, vicm 0.3 V / 0.45 V
-     - −1.50, +0.68 / −1.20, +1.00 %
-     - −1.79 % (slow_cold, 0.3 V)
+     - −1.51, +0.69 / −1.20, +1.00 %
+     - −1.80 % (slow_cold, 0.3 V)
      - ±2.5 %
      - extracted
      - A
    * - gain error, mean of the samples
      - as above
      - −0.41 / −0.10 %
-     - −0.64 % (fast_hot, 0.3 V)
+     - −0.63 % (fast_hot, 0.3 V)
      - none
      - extracted
      - A
@@ -122,38 +129,38 @@ Electrical characteristics
      - none
      - extracted
      - D
-   * - DC CMRR, mean − 3σ
+   * - DC CMRR, mean − 3σ (missed)
      - vicm 0.3 to 0.45 V, 30 samples
      -
-     - 57.8 dB (slow_cold)
+     - 48.2 dB (slow_cold)
      - ≥ 50 dB
      - extracted
      - A
    * - DC CMRR, mean − 3σ
      - as above, 200 samples
      -
-     - 62.5 dB (slow_cold)
+     - 60.7 dB (slow_cold)
      - ≥ 50 dB
      - extracted
      - D
    * - input offset, sigma
-     - 30 samples, vicm 0.3 and 0.45 V
-     - 1.84 mV
-     - 1.85 mV (slow_cold, 0.3 V)
+     - 30 samples at each corner, vicm 0.3 and 0.45 V
+     - 1.70 mV
+     - 1.71 mV (slow_cold, 0.3 V)
      - ≤ 6 mV
      - extracted
      - A
    * - −3 dB bandwidth
      - 2 pF
-     - 2.93 MHz
-     - 2.36 MHz (slow_cold)
+     - 2.92 MHz
+     - 2.35 MHz (slow_cold)
      - ≥ 1 MHz
      - extracted
      - A
    * - ICF loop phase margin
      - 2 pF
-     - 66.6°
-     - 61.6° (sf_hot)
+     - 66.8°
+     - 61.8° (sf_hot)
      - ≥ 50°
      - extracted
      - A
@@ -249,7 +256,7 @@ Electrical characteristics
      - extracted
      - B
 
-The supply current row holds at tt alone, so the fast_hot figure above 160 µA is not a miss. The gain row holds mean ± 3σ of 30 samples at every corner and both common modes, and the nominal gain error of the drawn core is its own row of run B. The noise row is a stretch goal and is missed, mostly by 1/f noise (340 nV/√Hz at 1 kHz, tt).
+The supply current row holds at tt alone, so the fast_hot figure above 160 µA is not a miss. The CMRR row misses over its 30 samples at slow_cold and stands on the pending list: one sample with almost no shift widens the spread of the dB figures, and over 200 samples the same configuration gives 60.7 dB (the design notes give the split by device group and the attempts). The gain row holds mean ± 3σ of 30 samples at every corner and both common modes, and the nominal gain error of the drawn core is its own row of run B. The noise row is a stretch goal and is missed. Most of the noise is white (58 of the 65.5 µVrms at tt lie between 10 kHz and 1 MHz).
 
 Supply current and powered-down output
 --------------------------------------
@@ -285,6 +292,60 @@ Supply current and powered-down output
 
 The en-low figures of run A are averages over 50 to 55 µs after en falls, with vd = +10 mV held and vref from 100 Ω. The model's are DC operating points of the blocks with en low, so at tt and slow_cold, where the leakage nodes settle slowly, they read lower. The bias is constant-gm, so the supply current follows IB from 5.2 µA at slow_cold to 11.6 µA at fast_hot. Most of the en-low current is leakage of the ML cascode branches, and no row limits it.
 
+Layout
+------
+
+The amplifier is delivered as one GDS cell, bulsia (``make gds`` writes build/gds/bulsia.gds), 155.4 by 264.7 µm with its lower left corner at (−2, 0) µm. Every pin is a Metal4 track that ends at the left edge (x = −2 µm) with a 1 µm Metal4 pin shape and a label. Metal5 is used over the blocks for the wiring between them, so a chip may route over the cell on TopMetal1 and TopMetal2 only, except over the summer's cmim, which also uses TopMetal1.
+
+.. list-table:: pins at the left edge (centre of the track)
+   :header-rows: 1
+
+   * - pin
+     - y
+     - track width
+   * - vss
+     - 89.7 µm
+     - 2.0 µm
+   * - en
+     - 91.7 µm
+     - 0.4 µm
+   * - out
+     - 98.9 µm
+     - 0.4 µm
+   * - vref
+     - 100.1 µm
+     - 0.4 µm
+   * - inn
+     - 101.3 µm
+     - 0.4 µm
+   * - inp
+     - 102.5 µm
+     - 0.4 µm
+   * - vdd
+     - 104.5 µm
+     - 2.0 µm
+
+.. list-table:: blocks
+   :header-rows: 1
+
+   * - block
+     - size
+     - area
+   * - gm_core (both SSF cells and the divider)
+     - 153.4 by 156.4 µm
+     - 23,989 µm²
+   * - summer
+     - 41.0 by 86.7 µm
+     - 3,557 µm²
+   * - bias
+     - 67.6 by 82.1 µm
+     - 5,555 µm²
+   * - bulsia, whole
+     - 155.4 by 264.7 µm
+     - 41,127 µm²
+
+The kit's DRC deck finds no error in the whole cell and in each block, and LVS matches each against its schematic (runs B, H and I). Antenna and density rules were not run, and the cell holds no fill.
+
 Runs
 ----
 
@@ -296,10 +357,10 @@ Runs
      - where
    * - A
      - ``signoff run signoff/bulsia.toml``
-     - CI; its rows at every corner, the offset row at 30 samples of each corner, the cmrr row at 30 samples of slow_cold
+     - CI; its rows at every corner with the three blocks extracted, the offset rows at 30 samples of each corner, the cmrr row at 30 samples of slow_cold
    * - B
      - ``signoff run signoff/gm_core.toml``
-     - CI; DRC, LVS and the gain row of the drawn core
+     - CI; DRC, LVS and the gain row of the drawn core, with summer and bias from their schematics
    * - C
      - ``signoff sim signoff/bulsia.toml supply --corner tt,slow_cold,fast_hot,sf_hot``
      - outside CI
@@ -315,8 +376,14 @@ Runs
    * - G
      - ``make plots``
      - outside CI; runs the ac, loop and startup benches at the three corners and draws the plots below
+   * - H
+     - ``signoff run signoff/bulsia_drawn.toml``
+     - CI; DRC and LVS of the whole amplifier and the function row on the extracted top cell
+   * - I
+     - ``signoff run signoff/summer.toml`` and ``signoff run signoff/bias.toml``
+     - CI; DRC, LVS and one row of each drawn block, the rest from the schematics
 
-The short benches were also run at the seven crossings of the ranges (``make crossings``, with sf and fs at 1.14 V, hot and cold) and start-up after four supply ramps with two vref sources (``make startup_ramps``). Every row held there. Their tables are in the design notes.
+The short benches were also run at the seven crossings of the ranges (``make crossings``, with sf and fs at 1.14 V, hot and cold) and start-up after four supply ramps with two vref sources (``make startup_ramps``), with the core extracted and summer and bias from their schematics, before those two were drawn. Every row held there. Their tables are in the design notes.
 
 Typical curves
 --------------
@@ -336,6 +403,10 @@ Typical curves
 .. figure:: model_transfer.png
 
    Static transfer curve of the real-number model at both ends of the common-mode range, model, run F.
+
+.. figure:: bulsia_layout.png
+
+   The whole amplifier (155.4 by 264.7 µm, 41,127 µm²), from ``make picture``: the core on top, the summer and the bias below it, and the channel of Metal4 tracks between them, with the seven pins at its left edge.
 
 .. figure:: gm_core_layout.png
 

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-bulsia is built as the plan describes, with two departures that the first simulations forced: the MF and ML devices of every ssf half are cascoded from a new bias line vbc, and the summer takes en instead of the unused vbp. Both are covered by the design review (DR-12 to DR-14). The review of the drawn core (RV-8 to RV-13) then sized MF and ML for the gain spread under mismatch, halved the driver width for headroom at sf_hot, and redrew the core with interleaved copies. The core (gm_core: both ssf cells and the divider) is drawn by layout/gm_core.py, and every row is judged with its extracted netlist, while summer and bias are simulated from their schematics. Every figure below says whether it comes from the schematic or from the extracted core, and names its run.
+bulsia is built as the plan describes, with two departures that the first simulations forced: the MF and ML devices of every ssf half are cascoded from a new bias line vbc, and the summer takes en instead of the unused vbp. Both are covered by the design review (DR-12 to DR-14). The review of the drawn core (RV-8 to RV-13) then sized MF and ML for the gain spread under mismatch, halved the driver width for headroom at sf_hot, and redrew the core with interleaved copies. Each block is drawn by a script of its own (layout/gm_core.py for both ssf cells and the divider, layout/summer.py, layout/bias.py), layout/bulsia.py places and wires them in one top cell, and every row is judged with the three blocks extracted. Every figure below says whether it comes from the schematic, from the extracted core alone (with summer and bias from their schematics, the state before the summer and the bias were drawn), from the three extracted blocks or from the extracted top cell, and names its run.
 
 Blocks
 ------
@@ -33,7 +33,7 @@ Blocks
 
 Every resistor is a 20 kΩ rppd unit, ``w=1u l=77.6u`` (20.01 kΩ at res_typ, 27 C) in the divider, summer and bias, and ``w=2u l=155.2u`` for the R of each ssf cell, whose mismatch sets part of the gain spread. Current sources are built from two units: the P unit (``sg13_lv_pmos w=80u l=4u ng=8``, 8 µA at vbp) and the N unit (``sg13_lv_nmos w=16u l=4u ng=4``, 8 µA at vbn). Copies are repeated instances, never ``m=``.
 
-The schematics set no ``as``, ``ad``, ``ps`` or ``pd`` on any device, so the kit computes the junction areas from ``w`` and ``ng``. The long nets of summer and bias carry wire-load capacitors of 10 to 30 fF, marked as estimates. ssf and divider carry none, because the extracted gm_core brings the drawn wiring and the junction areas of the drawn fingers.
+The schematics set no ``as``, ``ad``, ``ps`` or ``pd`` on any device, so the kit computes the junction areas from ``w`` and ``ng``. No schematic carries a wire-load estimate, because every block is drawn and its extracted netlist brings the drawn wiring and the junction areas of the drawn fingers. Until the summer and the bias were drawn their long nets carried estimates of 10 to 30 fF.
 
 Operating point
 ---------------
@@ -263,7 +263,7 @@ The plan's budget (0.7 % nominal, 0.6 % sigma) holds at every corner, and the ro
 Measurement code
 ----------------
 
-Gain, offset, THD, CMRR, bandwidth, loop margin, supply current and noise are computed by ngspice inside the decks. Each of these decks is also run by the tests on a stand-in amplifier with known figures (a known gain, offset, second harmonic, pole, common-mode gain, loop, supply current or resistor noise), in both signs or at two sizes, and on a missing or broken amplifier, which must fail. The follower-loop probe (benches/ssf_loop.py) has tests of its netlist rewrite on a hierarchical gm_core and on a flat one written as the extraction writes it (renumbered devices, drain and source swapped, wiring capacitors), of its return-ratio arithmetic on a loop with a known answer, of the margin of a two-pole loop, of the choice of the worse mode in both orders, and of missing and garbled simulation output. The headroom bench is run on a stand-in whose core nets carry known levels, with the low driver in three different halves and at three sizes, and must fail where the core nets are missing. layout/wells.py is tested on small text-described layouts with known well areas and edges, two unequal wells in either order, and wells that reach no label, two labels or no netlist, and on missing and garbled files, all of which must fail. The rule script (layout/rules.py) is tested on small layouts that pass and fail each rule by 0.01 to 0.1 µm, with the worst tie distance listed first and last, and on missing, empty and garbled files. The startup and startup_ramp benches have no stand-in test: their figures are plain measurements of voltages and of the start-up device current at fixed times. The ramp bench's check for a run that stops short was tried at slow_cold on a 10 ms ramp with the step allowed to grow to 3, 10 and 20 µs: five of the six runs stopped with 'timestep too small', and signoff gave each no value, so none could pass.
+Gain, offset, THD, CMRR, bandwidth, loop margin, supply current and noise are computed by ngspice inside the decks. Each of these decks is also run by the tests on a stand-in amplifier with known figures (a known gain, offset, second harmonic, pole, common-mode gain, loop, supply current or resistor noise), in both signs or at two sizes, and on a missing or broken amplifier, which must fail. The follower-loop probe (benches/ssf_loop.py) has tests of its netlist rewrite on a hierarchical gm_core and on a flat one written as the extraction writes it (renumbered devices, drain and source swapped, wiring capacitors), of its return-ratio arithmetic on a loop with a known answer, of the margin of a two-pole loop, of the choice of the worse mode in both orders, and of missing and garbled simulation output. The headroom bench is run on a stand-in whose core nets carry known levels, with the low driver in three different halves and at three sizes, and must fail where the core nets are missing. layout/wells.py is tested on small text-described layouts with known well areas and edges, two unequal wells in either order, and wells that reach no label, two labels or no netlist, and on missing and garbled files, all of which must fail. The rule script (layout/rules.py) is tested on small layouts that pass and fail each rule by 0.01 to 0.1 µm, with the worst tie distance listed first and last, and on missing, empty and garbled files. The startup and startup_ramp decks have no stand-in test, because their figures are plain measurements of voltages and of the start-up device current at fixed times, but benches/startup.py, which finds the start-up device in any netlist of the bias, is tested on a schematic bias, on one written as the extraction writes it (renumbered fingers, drain and source swapped, unnamed nets), on netlists with no such device, with two, with a block left open or defined twice, and on a missing netlist, all but the first two of which must fail, and once end to end in ngspice. The ramp bench's check for a run that stops short was tried at slow_cold on a 10 ms ramp with the step allowed to grow to 3, 10 and 20 µs: five of the six runs stopped with 'timestep too small', and signoff gave each no value, so none could pass.
 
 The model bench (benches/model_bench.py) is tested end to end on linear stand-ins for gm_core, summer and bias with known transconductances, divider, offset, common-mode term, loop and supply currents. It must give each back (the divider ratio and the transconductances within 0.1 %, the closed-loop pole within 2 % of a two-pole loop's), follow an unequal input cell into the model's gain, keep the sign of a negative offset, and fail on a swapped output cell and on a missing netlist. Its arithmetic is tested on raw currents with a known answer and on a single-pole loop, and its reading of ngspice output on empty, missing, garbled and error-marked lines, all of which must fail. The model's own testbench (model/tb/bulsia_tb.sv, ``make model_test``) checks the effect of each parameter on a known set and refuses eleven bad parameter files and a missing one. model/records.py is tested on synthetic sines with known harmonics and on lines of known gain, in both orders where it picks a worst, and on missing, headless and garbled records. doc/plots.py reads its curves with the same checks and is tested on small files.
 
@@ -300,10 +300,10 @@ Planted faults
      - the upper end of r1h on fb instead of n8, in the divider netlist and in the drawn core, so R1 has eight units
      - function_typical: 8.969 V/V at tt
    * - tests/faults/miller_cap_small.patch
-     - the Miller capacitor drawn 10 by 10 µm instead of 31.6 by 31.6 µm (about 0.15 pF)
-     - phase_margin: −31.0° at tt, −28.0° at slow_cold, −33.9° at fast_hot, −34.3° at sf_hot (crossover 4.9 to 5.9 MHz)
+     - the Miller capacitor drawn 10 by 10 µm instead of 31.6 by 31.6 µm (about 0.15 pF), in the schematic, from which layout/summer.py draws it
+     - phase_margin: −30.7° at tt, −27.7° at slow_cold, −33.7° at fast_hot, −34.1° at sf_hot
 
-Figures of the two circuit faults come from the faults check of ``signoff run signoff/bulsia.toml`` and its loop logs. With one Rz unit the Miller fault now crosses over lower and with less margin than with four (−4.0° at fast_hot before the resize). The divider fault keeps LVS matched (``signoff run signoff/gm_core.toml`` on the patched copy), so it is a design slip and not a drawing error.
+Figures of the two circuit faults come from the faults check of ``signoff run signoff/bulsia.toml`` with the three blocks extracted, and its loop logs. Both faults rebuild the drawn blocks (``make layout``), so each reaches the extracted netlist. With one Rz unit the Miller fault now crosses over lower and with less margin than with four (−4.0° at fast_hot before the resize). The divider fault keeps LVS matched (``signoff run signoff/gm_core.toml`` on the patched copy), so it is a design slip and not a drawing error.
 
 Follower loop measurement
 -------------------------
@@ -395,17 +395,215 @@ x now carries about 150 fF of wiring, mostly to vss along the gate bars and stra
 
 The kit's Magic deck extracts no n-well junction, so the netlist that is signed off is written by layout/wells.py from the drawn GDS and Magic's netlist (the ``extracted`` key of gm_core in both configurations). The script traces every n-well through its n+ tie, contacts, vias and metal to a labelled net and adds one capacitor from that net to vss. The capacitor takes the kit's junction data at zero bias (70.13 aF/µm² of area and 471.3 aF/µm of edge), which overstates the junction at the bias that va holds. A well that reaches no label, or a net that Magic's netlist does not hold, stops the build. Each driver piece measures 57.24 µm² with 32.02 µm of edge and holds 19.1 fF, two to each va, and the P-unit well on vdd holds 386 fF. On the first drawing (one well of 141 µm² a driver, 32.5 fF) the wells took the input follower margin from 56.2° to 54.6° at slow_cold and the output follower margin by 2.1 to 2.4°, and changed no gain figure.
 
-``signoff run signoff/gm_core.toml`` finds no DRC error in the kit's deck and an LVS match (43 devices and 28 nets on each side after merging), holds the gain row of the drawn core at the four corners (−0.60 to +0.12 %), and catches the planted layout fault (tests/faults/md_well_tie_open.patch, whose driver wells float, fails LVS). ``make rules`` measures LU.b and the wide-metal spacing rules with layout/rules.py: the worst distance from an N+ area to a substrate tie is 13.6 µm (limit 20 µm) and no wide-line space is short. signoff does not take those two figures as rows of gm_core.toml (see signoff/pending), so ``make rules`` (layout/rules.py --check) gates them in CI. Antenna and density rules are not run, extraction is capacitance only (signoff's default), and the ports lie on interior Metal4 trunks, which a level above must bring out.
+``signoff run signoff/gm_core.toml`` finds no DRC error in the kit's deck and an LVS match (43 devices and 28 nets on each side after merging), holds the gain row of the drawn core at the four corners (−0.60 to +0.12 %), and catches the planted layout fault (tests/faults/md_well_tie_open.patch, whose driver wells float, fails LVS). ``make rules`` measures LU.b and the wide-metal spacing rules with layout/rules.py: the worst distance from an N+ area to a substrate tie is 13.6 µm (limit 20 µm) and no wide-line space is short. signoff does not take those two figures as rows of gm_core.toml (see signoff/pending), so ``make rules`` (layout/rules.py --check) gates them in CI. Antenna and density rules are not run, extraction is capacitance only (signoff's default), and the ports lie on interior Metal4 trunks, which the top level reaches from Metal5 (Top level, below).
 
 Magic extracts the poly body of each rppd unit as a floating node of its own, with about 12 fF to vss and below 1 fF to its neighbours, which signoff ties off through 1e15 Ω. The rppd units themselves keep their third terminal on vss, and the kit's rppd model carries the body capacitance there (its postsim switch, which would take that capacitance out, is left at 0), so the drawn body capacitance is not counted twice on the resistor ends.
+
+Drawn summer and bias
+---------------------
+
+layout/summer.py and layout/bias.py draw the other two blocks in the manner of the core, with the helpers that the three scripts share in layout/draw.py (PCells placed one at a time, gate bars, Metal2 straps, one Metal4 trunk a net fed by Metal3 drops). Each reads its sizes from its own schematic. Both route on Metal1 to Metal4 alone, except the summer's cmim, whose bottom plate is Metal5 and whose top plate is reached through TopVia1 on TopMetal1, both inside the capacitor's own box. Single-finger devices at w = 0.15 to 1 µm and the 0.13 µm switches cannot take the straps of the shared helper, so each script carries a small helper of its own for them (a poly pad on the gate and the drain led up out of the channel). Every port and every net that a bench probes is labelled on its Metal4 trunk (sa, sb and comp in the summer; vbp, vbn, vbc, nstart, ndeg and nfoot in the bias). The wire-load estimates left both schematics once the blocks were drawn.
+
+.. list-table:: placement and matching of the summer (build/gds/summer.gds, 41.0 by 86.7 µm, 3,557 µm²)
+   :header-rows: 1
+
+   * - group
+     - order
+     - matched for
+     - why
+   * - mirror (xmirror_a1, a2 on sa; xmirror_b1, b2 on sb) and output device (xdrive_1, 2)
+     - two rows in one n-well: D A1 B1 D1 D over D D2 B2 A2 D, one-finger dummies on vdd at the row ends
+     - the sb to sa mirror ratio and the output device's density against the mirror, which set part of the offset
+     - every pair lies on a diagonal about one centre, so a linear gradient cancels in either direction, and the outer fingers see the same neighbours as the inner ones
+   * - sinks (xsink_1, 2), each drawn as two half units of 8 by 4 µm in two fingers
+     - two rows: D s1 s2 D over D s2 s1 D, vss spines at the sides
+     - the sink current copied from vbn
+     - the same finger width, length and orientation as the bias's N half units, so the copy follows the reference, and the common centroid keeps both sinks on one centre
+   * - cmim and Rz
+     - cmim under the transistors with its bottom plate (Metal5) on out, Rz (one rppd unit) up the right edge with its comp end beside the capacitor
+     - the polarity of Cc and the capacitance on comp
+     - the driven out node takes the bottom plate's parasitic, and comp reaches Rz through 2.9 µm of TopMetal1 with no trunk of its own
+
+.. list-table:: placement and matching of the bias (build/gds/bias.gds, 67.6 by 82.1 µm, 5,555 µm²)
+   :header-rows: 1
+
+   * - group
+     - order
+     - matched for
+     - why
+   * - xref (R) and xwide1 to 8 (W), N half units
+     - five rows of three between one-finger end dummies, from the bottom: D C D, W1 W2 W3, W4 R W5, W6 W7 W8, D D D
+     - the 1:8 ratio that sets IB
+     - R sits at the centre of the eight W units, so both share one centroid, and every active unit has a unit or a dummy on each side
+   * - xcasbot (C)
+     - centre of the bottom row of the same array
+     - the VGS that sets vbc
+     - same unit and neighbours, 11.2 µm below the centroid, because it only sets the drain headroom of MF and ML
+   * - xdiode, xmirror and xcasp, two halves each
+     - two rows in one n-well: diode mirror casp over casp mirror diode, one-finger dummies at the ends
+     - the 1:1 copies into vbn and vbc
+     - each device has one half in either row, on a diagonal or in the centre column, so all three share one centroid
+   * - rppd units
+     - one row at one pitch: D H1 H2 S L H3 H4 D
+     - the 25 kΩ of the beta multiplier (S with the four H in parallel) and the lift unit's IB·R
+     - the four shunt units and the S, L pair share one centroid
+
+The summer's only n-well and every n-well of the bias are on vdd, so neither block needs the junctions of layout/wells.py, and signoff simulates Magic's netlist of each. ``signoff run signoff/summer.toml`` and ``signoff run signoff/bias.toml`` find no DRC error in the kit's deck and an LVS match (summer 15 devices and 9 nets, bias 26 devices and 14 nets after merging) and hold their rows at the four corners, each with that block alone extracted and the rest from their schematics: the ICF margin with the drawn summer is 68.3° at tt and 63.4° at sf_hot, and the output after the supply ramp with the drawn bias is 0.4001 V at tt and 0.4004 V at sf_hot. ``make rules`` reads a worst tie distance of 5.4 µm in the summer and 14.35 µm in the bias, and no short wide-line space in either.
+
+Extraction renumbers the devices, so the startup bench's probe of the start-up device (xkick) no longer names it in an extracted bias. benches/startup.py finds that device in the netlist that signoff supplies by its terminals (the one sg13_lv_nmos with its gate on nstart and its drain or source on vbp, since extraction may swap them), points the deck's probe at it and runs benches/startup.sp or benches/startup_ramp.sp as they stand, with any block that the netlist lacks taken from its schematic. On the schematic it gives the plain deck's figures to the last digit (tt), and on the extracted bias it finds X58.
+
+Top level
+---------
+
+layout/bulsia.py places the three drawn blocks and wires them in one top cell, build/gds/bulsia.gds (155.4 by 264.7 µm, 41,127 µm²). The core sits on top, the summer below it with its sa trunk under the core's sa trunk, and the bias below the core's right half. A channel 20 µm high between them holds one Metal4 track a net (vss, en, vbn, vbc, vbp, sb, sa, out, vref, inn, inp, vdd), 0.4 µm wide at a 1.2 µm pitch and 2 µm wide for the supplies. Each block port is joined to its track by one Metal5 leg (0.3 µm, 1 µm and two vias for the supplies) dropped on the port's Metal4 trunk through Via4, in a column that no other leg and no Metal5 of a block comes near. The shortest trunks take their columns first. sa and sb reach the core's copy cascodes on adjacent tracks and neighbouring columns, and vbp, vbn and vbc run on adjacent tracks. The seven ports (vdd vss en inp inn vref out) run out to the left edge on their tracks, with a Metal4 pin and label at the end. The nets inside a block are labelled again in the top cell with their flat schematic names (xcore_xin_vap), so the extracted netlist of the whole amplifier keeps them and layout/wells.py, which reads the top cell's labels alone as signoff does, adds each driver well's junction there too. No net is routed twice: a block port's own label stays in its block, where it names nothing at the level above.
+
+``signoff run signoff/bulsia_drawn.toml`` finds no DRC error in the kit's deck on the whole amplifier, an LVS match against cells/bulsia.spice, and holds the function row on the whole extracted amplifier, top-level wiring included, at every corner (9.962 V/V at tt, 9.940 V/V at fast_hot). ``make rules`` reads 14.35 µm as the worst tie distance of the whole and no short wide-line space. Antenna and density rules are not run, and extraction is capacitance only.
+
+.. list-table:: wiring capacitance of the nets between the blocks (Magic, total, with its part to vdd and vss), before and after the drawing
+   :header-rows: 1
+
+   * - net
+     - estimate before (core extracted, summer and bias schematic)
+     - three blocks extracted (signoff/bulsia.toml)
+     - whole amplifier extracted (signoff/bulsia_drawn.toml)
+   * - sa
+     - 26.4 fF
+     - 41.9 fF
+     - 60.7 fF (32.9 fF)
+   * - sb
+     - 26.3 fF
+     - 35.0 fF
+     - 49.1 fF (25.6 fF)
+   * - comp
+     - none
+     - 8.2 fF
+     - 8.2 fF (5.0 fF)
+   * - out
+     - 30.6 fF
+     - 33.9 fF
+     - 58.5 fF (30.7 fF)
+   * - vbp
+     - 431.7 fF
+     - 531.4 fF
+     - 560.5 fF (465.4 fF)
+   * - vbn
+     - 83.1 fF
+     - 194.8 fF
+     - 224.3 fF (136.6 fF)
+   * - vbc
+     - 44.3 fF
+     - 48.3 fF
+     - 73.7 fF (30.3 fF)
+
+The first column is the core's extracted wiring plus the schematics' estimates, the second the sum of the three block extractions, and the third the extraction of the top cell (build/extracted/bulsia.spice). sb and out stay far below the 2 pF load and the 1.5 pF of Cc, and the bias lines carry DC. The figures that the drawing moved are in the table below, from ``signoff run signoff/bulsia.toml`` before (gm_core extracted, summer and bias from their schematics with the estimates) and after (all three extracted). Nothing else moved by more than its last digit.
+
+.. list-table:: figures moved by drawing summer and bias
+   :header-rows: 1
+
+   * - figure
+     - before
+     - after
+   * - ICF margin, tt / fast_hot / sf_hot
+     - 66.6° / 62.4° / 61.6°
+     - 66.8° / 62.6° / 61.8°
+   * - bandwidth, tt / slow_cold
+     - 2.93 / 2.36 MHz
+     - 2.92 / 2.35 MHz
+   * - offset sigma, tt, 30 samples
+     - 1.84 mV
+     - 1.70 mV
+   * - CMRR, mean − 3σ of 30 samples, slow_cold
+     - 57.8 dB
+     - 48.2 dB
+
+The offset and CMRR figures moved because the samples changed, not the circuit. A mismatch sample draws one value for each device of the netlist in its order, and the extracted summer and bias hold their devices finger by finger and in another order, so the same seeds give another set of parts. The nominal shift from vicm 0.3 to 0.45 V is −38.1 µV at out with every block extracted or from its schematic alike (``signoff sim signoff/bulsia.toml cmrr --corner slow_cold --samples 0``). See CMRR over the drawn blocks below.
+
+CMRR over the drawn blocks
+--------------------------
+
+With the three blocks extracted the cmrr row reads 48.2 dB at mean − 3σ of its 30 samples at slow_cold, against 50 dB, and it stands in signoff/pending. Over those samples the shift from vicm 0.3 to 0.45 V has a mean of −55.6 µV and a sigma of 74.9 µV at out, and the per-sample CMRR a mean of 92.0 dB and a sigma of 14.6 dB. One sample has almost no shift (0.06 µV, 147 dB), and that one value takes the dB sigma from about 10 dB to 14.6 dB (without it mean − 3σ would read 59.0 dB). ``make cmrr_200`` on the same configuration gives 60.7 dB over 200 samples, with a shift sigma of 71.3 µV, whose first 30 are the samples of the row. For a Gaussian shift of that mean and sigma, mean − 3σ over 30 samples falls below 50 dB in about 2.6 % of draws, so the row fails on an unlucky set of parts at a spread that meets the plan's 100 µV line at out. The circuit must still bring the spread down for the row to hold on every draw: below 50 dB happens in 1.3 % of draws at 50 µV and 0.3 % at 30 µV.
+
+The split below switches off the mismatch of every device outside one group (``mm_ok=0``, which the kit's sg13_lv MOS and, in its mismatch sections, rppd both take) in copies of the schematic outside the repository, and runs the cmrr bench at slow_cold (``signoff sim signoff/bulsia.toml cmrr --corner slow_cold --samples 30 --schematic``, and 200 samples likewise). The shift is linear in the mismatch: from the drawn parameters of each device in the 200 samples of the whole run, a linear model rebuilds every sample's shift within 1.4 µV.
+
+.. list-table:: shift sigma at out by device group, slow_cold, schematic, one group's mismatch on at a time
+   :header-rows: 1
+
+   * - group
+     - 30 samples
+     - 200 samples
+     - share of the variance (200 samples, same draws)
+   * - every device
+     - 88.8 µV (61.5 dB)
+     - 88.4 µV (58.8 dB)
+     -
+   * - MS
+     - 29.5 µV
+     - 35.7 µV
+     - 23.5 %
+   * - ML
+     - 31.9 µV
+     - 38.2 µV
+     - 22.8 %
+   * - MF
+     - 27.9 µV
+     - 33.3 µV
+     - 21.2 %
+   * - summer mirror
+     - 45.2 µV
+     - 37.5 µV
+     - 15.8 %
+   * - MD
+     - 19.5 µV
+     - 23.2 µV
+     - 10.2 %
+   * - MSU
+     - 25.7 µV
+     - 21.2 µV
+     - 6.6 %
+   * - cascodes
+     - 5.4 µV
+     - 5.5 µV
+     - below 0.5 %
+   * - output cell, cell resistors, divider, summer output stage, bias
+     - 0.7 µV or less each
+     - 0.7 µV or less each
+     - below 0.2 %
+
+Every contribution comes from the input cell and the summer mirror, because the output cell's inputs (fb and vref) do not move with the common mode. Two paths carry it (nominal devices, input cell, vicm 0.3 to 0.45 V). In the first (MF, ML, the mirror, MSU and the cascodes, about two thirds of the variance) va rises from 0.727 to 0.877 V, each MSU loses 0.15 V of VSD at a gds of 0.29 µS, and each half's copy current falls by 120 nA (0.80 µS a half against the plan's 0.27 µS, 92 % of it MSU output conductance). The mirror cancels the 120 nA that lands on both sa and sb, except for the mismatch of the copy pairs, the mirror and the MSU conductances, each at a gm/Id of about 21.6, so that 1 mV of threshold mismatch leaves 1.1 to 1.5 % of the 120 nA. In the second (MS and MD, about a third) MF's drain rises 6.1 mV through its cascode, whose gain is about 23, so the input cell's gain is 0.26 % higher at 0.45 V, and each part's offset becomes a shift of 0.26 % of itself. MD adds its own length spread (2 nm on 0.5 µm) through its output conductance over the 0.15 V rise of its VSD.
+
+.. list-table:: attempts on the cmrr row (copies of the schematic outside the repository, slow_cold, MSU resized in both cells)
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - shift sigma, 30 / 200 samples
+     - row, 30 / 200 samples
+     - cost
+   * - none
+     - MSU 80 by 4 µm, ng = 8
+     - 88.8 / 88.4 µV
+     - 61.5 / 58.8 dB
+     -
+   * - 1
+     - MSU 113.2 by 5.66 µm (twice the area, the same W/L and current)
+     - 76.7 / 76.3 µV
+     - 52.7 / 58.2 dB
+     - ICF margin −0.06° at fast_hot, no headroom lost
+   * - 2
+     - MSU 160 by 8 µm (four times the area); the bias's P units kept at l = 4 µm, so the MSU current fell 6.4 %
+     - 67.9 / 67.3 µV
+     - 68.3 / 64.5 dB
+     - ICF margin −0.7° at fast_hot and sf_hot, follower margins −0.7°, driver VSD +8 mV
+
+Attempt 1 cut the spread by 14 % only, and a new sample near zero shift (131 dB) took its 30-sample row to 52.7 dB, lower than before. Attempt 2 cut the spread by a quarter, but not at the current of the design, because the P units of the bias were not resized with it. Neither was taken into the design. MS and MD do not move with MSU, so the row needs both levers at once: less common-mode current change (MSU at a longer L with the bias's P units matched to it) and more gain in the MF cascode, to hold MF's drain against va. Each changes the core's drawing and the bias.
 
 Corners and mismatch
 --------------------
 
-The runs below are make targets outside CI, except where a row is named. Each ran on the extracted gm_core (with its well junctions) and summer and bias from their schematics, nominal devices unless samples are named.
+The runs below are make targets outside CI, except where a row is named. Each ran on the extracted gm_core (with its well junctions) and summer and bias from their schematics, before those two were drawn, nominal devices unless samples are named, except the 200-sample CMRR run, which was made again with the three blocks extracted. The crossing and supply-ramp runs were not repeated on the drawn summer and bias.
 
 CMRR over 200 samples
-   ``make cmrr_200`` runs the cmrr bench at slow_cold with 200 mismatch samples. The per-sample CMRR has a sigma of 9.3 dB, and mean − 3σ is 62.5 dB against the 50 dB row. The output shift from vicm 0.3 to 0.45 V has a sigma of 71 µV, 7.1 µV at the input, which meets the 10 µV budget of the plan (13.2 µV with the first sizes). The same run gives a gain sigma of 0.061 V/V (0.61 %) at vicm 0.3 V from the bench's ±15 mV sweep, against 1.6 % with the first sizes.
+   ``make cmrr_200`` runs the cmrr bench at slow_cold with 200 mismatch samples. The per-sample CMRR has a sigma of 9.3 dB, and mean − 3σ is 62.5 dB against the 50 dB row. The output shift from vicm 0.3 to 0.45 V has a sigma of 71 µV, 7.1 µV at the input, which meets the 10 µV budget of the plan (13.2 µV with the first sizes). The same run gives a gain sigma of 0.061 V/V (0.61 %) at vicm 0.3 V from the bench's ±15 mV sweep, against 1.6 % with the first sizes. With the three blocks extracted (``make cmrr_200``, after the summer and the bias were drawn) mean − 3σ is 60.7 dB, with a dB sigma of 10.1 dB and a shift sigma of 71.3 µV at out, and the gain sigma 0.061 V/V.
 
 Crossings
    ``make crossings`` runs the short benches of every block at the crossings that the specification's ranges allow, with the skewed process corners at 1.14 V, hot with bcs passives and cold with wcs passives. sf at 85 C with bcs passives is a corner of every row (sf_hot), so it is not repeated here. The gain row takes its 30 samples at each crossing, and the headroom bench was run at the same crossings by ``signoff sim benches/crossings.toml headroom``. No block stopped working and every row held, so no crossing became a row of its own:
@@ -651,3 +849,16 @@ Divider units at twice the width
 
 Operating point through a fallback
    Two gain-bench runs (a slow_cold sample and a hot sample at vicm 0.45 V) reached their operating point only through ngspice's fallbacks, and tt, vicm 0.3 V, sample 10 failed both gmin steppings in the gain and the offset bench. The circuit has one operating point: five node sets from opposite states, gmin and source stepping and a 100 µs supply ramp all land within 15 µV at out, and the bias alone solves directly. The first Newton iterations throw the rppd ends far outside the model's range, and the nodes joined only through rppd units (the divider, and nshunt and comp) then leave the matrix as singular. Node sets of the bias lines, gentler gmin stepping and a zero input at the start only moved the failures between samples. Fixed in the gain and offset benches with ``.option rshunt=1e12``, 1 TΩ from every node to ground: over 480 runs at four corners no matrix was singular and no stepping failed, and no figure moved by more than 0.0001 % (``signoff sim signoff/bulsia.toml gain offset --corner tt,slow_cold,fast_hot,sf_hot``).
+
+First drawing of the summer and the bias
+   The kit's DRC found, in the first summer, contacts outside the poly of the 0.13 µm power-down switch (Cnt.g), Metal3 and Metal4 shapes below the minimum area (M3.d, M4.d) and Via2 too close (V2.b), and in the first bias the same Cnt.g fault on its 0.13 µm and single-finger devices with Metal1 and Metal2 width and area faults beside them (M1.a, M1.d, M2.b) (``signoff run signoff/summer.toml --only drc`` and likewise for bias). The gate bar that the shared helper draws on a 0.13 µm gate is too narrow to hold a contact, so the switch got a wider bar, and the small devices a poly pad and their own straps, and the via stacks were moved off the drop columns. Both then passed DRC and LVS.
+
+Top level rotated by a displacement
+   The first assembly placed a block with ``pya.DTrans(10, 10)``, which KLayout reads as a rotation code and a mirror flag, so the core stood rotated by 180° and no label met its metal (a trial of the top level outside the repository). Every placement now passes a ``pya.DVector``, in the shared helper too.
+
+Top-level leg without a column
+   The first top-level script gave each block port its Metal5 leg in port order, and the summer's vbn trunk, 3.6 µm long and below the out, sa and sb trunks, found every column over it taken (``make gds`` stopped). The shortest trunks now take their columns first.
+
+Startup probe on the extracted bias
+   On an extracted bias the startup bench's device probe named no device, ngspice logged a failed measure and printed startup_branch_na empty (RL-1). Fixed with benches/startup.py, which finds the device by its terminals.
+

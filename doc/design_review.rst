@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who had no part in it and read only the requirements and the plan. They worked concrete cases through it at the worst corners and reported the faults they could show. A second reading of the plan later added DR-11. The cascodes that the first simulations called for (DR-12) changed the architecture, and that change was reviewed the same way, by a reviewer who read only the requirements, the plan and the change (DR-13, DR-14). The first circuit was then reviewed on the schematic at its corners (RV-1 to RV-7), and the amplifier with its drawn and extracted core over mismatch and at the skewed process corners (RV-8 to RV-13). Each finding below keeps its failing case, its severity, what was done and the bench or run that covers it. Runs marked outside CI are recorded in the design notes when they are made.
+The plan was reviewed before any circuit existed, by reviewers who had no part in it and read only the requirements and the plan. They worked concrete cases through it at the worst corners and reported the faults they could show. A second reading of the plan later added DR-11. The cascodes that the first simulations called for (DR-12) changed the architecture, and that change was reviewed the same way, by a reviewer who read only the requirements, the plan and the change (DR-13, DR-14). The first circuit was then reviewed on the schematic at its corners (RV-1 to RV-7), and the amplifier with its drawn and extracted core over mismatch and at the skewed process corners (RV-8 to RV-13). Drawing the summer, the bias and the top level turned up RL-1 to RL-4. Each finding below keeps its failing case, its severity, what was done and the bench or run that covers it. Runs marked outside CI are recorded in the design notes when they are made.
 
 .. list-table::
    :header-rows: 1
@@ -148,3 +148,23 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
      - minor
      - Numerical, not a second state. Node sets from opposite states, both steppings and a supply ramp all reach one operating point, and the bias alone solves directly. The first iterations throw the rppd ends out of the model's range and the divider nodes, joined only through rppd, leave the matrix as singular. The gain and offset benches now shunt every node with 1 TΩ (``.option rshunt``), which moves no figure by more than 0.0001 % and left no singular matrix and no failed stepping in 480 runs.
      - gain and offset benches at every corner over 30 samples, their run logs
+   * - RL-1
+     - An extracted bias renumbers its devices, so the startup bench's probe of the start-up device (@n.xdut.xbias.xkick) names nothing there. ngspice exits 0, logs a failed measure and prints startup_branch_na empty.
+     - minor
+     - benches/startup.py finds the device in the netlist that signoff supplies by its terminals (gate on nstart, drain or source on vbp) and points the probe at it. On the schematic it gives the plain deck's figures to the last digit.
+     - startup rows of signoff/bias.toml and signoff/bulsia.toml at every corner; tests/test_startup.py
+   * - RL-2
+     - With the summer simulated from its layout, the Miller fault, a patch of cells/summer.spice alone, no longer reached what was simulated, and phase_margin held in the faulty copy.
+     - minor
+     - layout/summer.py draws the capacitor at the schematic's size, so the fault's build now redraws and extracts the blocks (``make layout``) and the fault reaches the drawn summer.
+     - faults check of signoff/bulsia.toml (phase_margin)
+   * - RL-3
+     - With the three blocks extracted, the cmrr row reads 48.2 dB at mean − 3σ of its 30 samples at slow_cold, against 50 dB. The drawing moved no DC figure (the nominal shift is −38.1 µV at out either way), but the extracted blocks list their devices finger by finger, so the same seeds draw other parts, and one of the 30 has almost no shift (147 dB), which lifts the dB sigma from about 10 to 14.6 dB. Over 200 samples of the same configuration the figure is 60.7 dB.
+     - serious
+     - Not mended. Split by device group over the same samples, the shift sigma (71 to 88 µV at out) comes from MS, ML, MF and the summer mirror (33 to 38 µV each) and MD and MSU (21 to 23 µV), so no one group carries it, and the row needs the common-mode sensitivity of the whole input cell cut. The row stands in signoff/pending with its figure and the attempts recorded in the design notes.
+     - cmrr bench, 30 samples in CI; ``make cmrr_200``
+   * - RL-4
+     - The locked offset row names no corners, and signoff samples a row without corners at the typical corner alone, so slow_cold, fast_hot and sf_hot were no longer judged for offset.
+     - minor
+     - A row of the project's own (offset_every_corner) holds the same limit over 30 samples at each of the four corners: 1.64 to 1.71 mV.
+     - offset bench, 30 samples at four corners, both common modes

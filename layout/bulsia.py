@@ -83,7 +83,7 @@ placed = instances()
 for name in blocks:
     if name not in placed:
         raise RuntimeError(f"cells/bulsia.spice does not place {name}")
-    if ports_of(name) != [net for net in placed[name][1]]:
+    if ports_of(name) != placed[name][1]:
         raise RuntimeError(f"{placed[name][0]} of cells/bulsia.spice is not wired port for port")
 
 

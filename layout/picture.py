@@ -29,6 +29,7 @@ def main(argv):
     parser = argparse.ArgumentParser(prog="picture.py")
     parser.add_argument("gds", nargs="?", default="build/gds/gm_core.gds")
     parser.add_argument("png", nargs="?", default="doc/gm_core_layout.png")
+    parser.add_argument("--width", type=int, default=WIDTH, help="picture width in pixels")
     parser.add_argument("--outline", action="append", default=[], metavar="CELL", help="frame and name a placed block")
     options = parser.parse_args(argv[1:])
     gds, png, blocks = options.gds, options.png, options.outline
@@ -63,8 +64,8 @@ def main(argv):
         return 1
 
     box = box.enlarged(0.02 * box.width(), 0.02 * box.height())
-    height = max(1, round(WIDTH * box.height() / box.width()))
-    view.save_image_with_options(png, WIDTH, height, 0, 0, 0, box, False)
+    height = max(1, round(options.width * box.height() / box.width()))
+    view.save_image_with_options(png, options.width, height, 0, 0, 0, box, False)
     return 0
 
 

@@ -230,3 +230,13 @@ def test_failed_run_fails():
 def test_parameter_file_needs_every_parameter(tmp_path):
     with pytest.raises(MeasureError):
         model_bench.write_parameters(str(tmp_path / "p.params"), {"gain_vv": 10.0}, "case", "stand-in")
+
+
+@pytest.mark.parametrize("headers, said", [
+    (["* gm_core, extracted by the project", "* summer, extracted by Magic", "* bias, extracted by Magic"],
+     "gm_core, summer and bias from the extracted layout"),
+    (["* bias, extracted by Magic"], "bias from the extracted layout, gm_core and summer from the schematic"),
+    (["* gm_core of the schematic"], "gm_core, summer and bias from the schematic"),
+])
+def test_parameter_file_names_the_extracted_blocks(headers, said):
+    assert model_bench.netlist_source("\n".join(headers + [".subckt gm_core vdd", ".ends gm_core"])) == said

@@ -1,6 +1,6 @@
 # bulsia
 
-bulsia is an indirect-current-feedback instrumentation amplifier for IHP SG13G2 with a fixed gain of 10 V/V. It senses a laser-bias shunt at 0.3 to 0.45 V of common mode with ±15 mV full scale, and drives 0.15 to 0.45 V into 2 pF around a 0.3 V reference, from 1.14 to 1.26 V and −40 to 85 C. Two equal super-source-follower (SSF) transconductors compare the input with a tenth of the output, a current-mirror summing stage with a class-A output closes the loop, and a constant-gm beta multiplier biases both. Every block is transistor level, from sg13_lv MOS, rppd resistors and a cmim capacitor. The core (both SSF cells and the divider) is drawn with the kit's KLayout PCells by a script, and every row is judged with its extracted netlist. A real-number SystemVerilog model (model/bulsia.sv) serves the chip's simulations, with its parameters taken from block simulations at each corner. The [datasheet](doc/datasheet.rst) gives every figure with its conditions, source and run.
+bulsia is an indirect-current-feedback instrumentation amplifier for IHP SG13G2 with a fixed gain of 10 V/V. It senses a laser-bias shunt at 0.3 to 0.45 V of common mode with ±15 mV full scale, and drives 0.15 to 0.45 V into 2 pF around a 0.3 V reference, from 1.14 to 1.26 V and −40 to 85 C. Two equal super-source-follower (SSF) transconductors compare the input with a tenth of the output, a current-mirror summing stage with a class-A output closes the loop, and a constant-gm beta multiplier biases both. Every block is transistor level, from sg13_lv MOS, rppd resistors and a cmim capacitor. Each of the three blocks (the core of both SSF cells and the divider, the summer and the bias) is drawn with the kit's KLayout PCells by a script of its own, a fourth script places and wires them into one top cell with seven labelled pins, and every row is judged with the three blocks extracted. A real-number SystemVerilog model (model/bulsia.sv) serves the chip's simulations, with its parameters taken from block simulations at each corner. The [datasheet](doc/datasheet.rst) gives every figure with its conditions, source and run.
 
 ```
   inp ─┐
@@ -25,18 +25,19 @@ bulsia is an indirect-current-feedback instrumentation amplifier for IHP SG13G2 
 
 ## Results
 
-Every figure below comes from the extracted layout of gm_core (Magic's netlist with the n-well junction of every driver added by layout/wells.py), simulated with summer and bias from their schematics, on nominal devices except where a row takes mismatch samples. The run is `signoff run signoff/bulsia.toml` (verdict SIGNOFF PASS), except the 200-sample CMRR, which is `make cmrr_200`. The model row compares the real-number model, with its parameters from block simulations in the same run, against a transient of the whole amplifier on the extracted core. tt is 1.2 V, 27 C; the worst of tt, slow_cold (ss, 1.14 V, −40 C, wcs passives), fast_hot (ff, 1.26 V, 85 C, bcs passives) and sf_hot (slow NMOS, fast PMOS, 1.14 V, 85 C, bcs passives) is given beside it.
+Every figure below comes from the three blocks extracted (Magic's netlists of gm_core, summer and bias, with the n-well junction of every driver added to gm_core's by layout/wells.py), on nominal devices except where a row takes mismatch samples. The run is `signoff run signoff/bulsia.toml` (verdict SIGNOFF OPEN, with the cmrr row on the pending list), except the 200-sample CMRR, which is `make cmrr_200`, and the function row of the whole amplifier drawn as one cell, which is `signoff run signoff/bulsia_drawn.toml` on the extracted top cell, top-level wiring included. The model row compares the real-number model, with its parameters from block simulations in the same run, against a transient of the whole amplifier on the extracted blocks. tt is 1.2 V, 27 C; the worst of tt, slow_cold (ss, 1.14 V, −40 C, wcs passives), fast_hot (ff, 1.26 V, 85 C, bcs passives) and sf_hot (slow NMOS, fast PMOS, 1.14 V, 85 C, bcs passives) is given beside it.
 
 | figure | tt | worst corner | limit |
 | --- | --- | --- | --- |
 | gain, full-scale steps | 9.962 V/V | 9.940 V/V (fast_hot) | 9.5 to 10.5 |
-| gain error, mean − 3σ and mean + 3σ of 30 samples, vicm 0.3 / 0.45 V | −1.50, +0.68 / −1.20, +1.00 % | −1.79 % (slow_cold, 0.3 V) | ±2.5 % |
+| gain, full-scale steps, extracted top cell (`bulsia_drawn.toml`) | 9.962 V/V | 9.940 V/V (fast_hot) | 9.5 to 10.5 (own row) |
+| gain error, mean − 3σ and mean + 3σ of 30 samples, vicm 0.3 / 0.45 V | −1.51, +0.69 / −1.20, +1.00 % | −1.80 % (slow_cold, 0.3 V) | ±2.5 % |
 | gain error sigma, 30 samples | 0.36 % | 0.50 % (slow_cold) | |
-| DC CMRR, mean − 3σ of 30 samples | | 57.8 dB (slow_cold) | ≥ 50 dB |
-| DC CMRR, mean − 3σ of 200 samples (`make cmrr_200`) | | 62.5 dB (slow_cold) | ≥ 50 dB |
-| offset sigma, 30 samples | 1.84 mV | 1.85 mV (slow_cold, 0.3 V) | ≤ 6 mV |
-| −3 dB bandwidth, 2 pF | 2.93 MHz | 2.36 MHz (slow_cold) | ≥ 1 MHz |
-| ICF loop phase margin | 66.6° | 61.6° (sf_hot) | ≥ 50° |
+| DC CMRR, mean − 3σ of 30 samples | | 48.2 dB (slow_cold) | ≥ 50 dB, missed (pending) |
+| DC CMRR, mean − 3σ of 200 samples (`make cmrr_200`) | | 60.7 dB (slow_cold) | ≥ 50 dB |
+| offset sigma, 30 samples at each corner | 1.70 mV | 1.71 mV (slow_cold, 0.3 V) | ≤ 6 mV |
+| −3 dB bandwidth, 2 pF | 2.92 MHz | 2.35 MHz (slow_cold) | ≥ 1 MHz |
+| ICF loop phase margin | 66.8° | 61.8° (sf_hot) | ≥ 50° |
 | input follower loop margin | 77.8° | 77.3° (slow_cold) | ≥ 50° |
 | output follower loop margin | 76.5° | 76.0° (slow_cold) | ≥ 50° |
 | least driver VSD, out at 0.15 and 0.45 V | 0.342 V | 0.271 V (sf_hot) | ≥ 0.2 V (own row) |
@@ -49,26 +50,26 @@ Every figure below comes from the extracted layout of gm_core (Magic's netlist w
 | input noise, 10 Hz to 1 MHz (stretch) | 65.5 µVrms | 69.7 µVrms (sf_hot) | ≤ 40 µVrms, missed |
 | real-number model gain against the transistors (model and extracted) | −0.038 % | +0.043 % (fast_hot) | ±0.5 % |
 
-The drawn core alone (`signoff run signoff/gm_core.toml`, SIGNOFF OPEN) measures 153.4 by 156.4 µm (23,989 µm²), has no DRC error in the kit's deck, matches its schematic in LVS, holds its gain row at every corner (−0.60 to +0.12 %), and catches its planted layout fault. Its LU.b and wide-metal spacing figures (worst tie distance 13.6 µm against 20 µm, no short space) come from `make rules`, because signoff does not take them as rows (see the pending list). The run of the whole amplifier also plants two circuit faults (a divider unit tied to the wrong net, and a Miller capacitor at a tenth of its area) and catches each at its row. The supply-ramp, crossing and 200-sample runs outside CI are recorded in doc/design_notes.rst.
+The drawn blocks are signed off one at a time as well, each with the rest of the amplifier from its schematics: gm_core (`signoff/gm_core.toml`, 153.4 by 156.4 µm, 23,989 µm²) holds its gain row at every corner and catches its planted layout fault, summer (`signoff/summer.toml`, 41.0 by 86.7 µm, 3,557 µm²) holds the ICF margin row, and bias (`signoff/bias.toml`, 67.6 by 82.1 µm, 5,555 µm²) the start-up row. The whole amplifier (`signoff/bulsia_drawn.toml`, 155.4 by 264.7 µm, 41,127 µm², picture in doc/bulsia_layout.png) is one top cell with the seven pins labelled on Metal4 at its left edge. Each block and the whole have no DRC error in the kit's deck and match their schematics in LVS. Their LU.b and wide-metal spacing figures (worst tie distance 14.35 µm against 20 µm, no short space) come from `make rules`, because signoff does not take them as rows (see the pending list). The run of the whole amplifier also plants two circuit faults (a divider unit tied to the wrong net, and a Miller capacitor at a tenth of its area) and catches each at its row. The supply-ramp, crossing and 200-sample runs outside CI are recorded in doc/design_notes.rst.
 
 Every unmet figure and every part not built yet stands in [signoff/pending](signoff/pending), which CI prints. The design, its layout, its measurements and the design failures met so far are in doc/design_notes.rst, and the reviews in doc/design_review.rst.
 
 ## Use
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with OSDI, KLayout with the kit's PCell library, Icarus Verilog (for the model), Python 3 with the klayout module and numpy (matplotlib for `make plots` alone), and `signoff`, the sign-off command installed on the machine. `signoff` judges every row of the specification over the corners and mismatch samples, and the drawn core's DRC and LVS; only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that fails stands on the pending list.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with OSDI, KLayout with the kit's PCell library, Icarus Verilog (for the model), Python 3 with the klayout module and numpy (matplotlib for `make plots` alone), and `signoff`, the sign-off command installed on the machine. `signoff` judges every row of the specification over the corners and mismatch samples, and every drawn block's DRC and LVS; only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that fails stands on the pending list.
 
 | command | what it does |
 | --- | --- |
-| `make gds` | draws the core into build/gds/gm_core.gds |
-| `make layout` | draws the core, extracts it with `signoff extract`, and writes build/wells/gm_core.spice, Magic's netlist with the junction of every n-well, which signoff simulates |
-| `make typical` | draws the core, then runs every bench once at tt on nominal devices and prints its figures (the main job) |
-| `make rules` | measures LU.b and the wide-metal spacing rules on the drawn core, and fails on a broken rule |
+| `make gds` | draws gm_core, summer and bias into build/gds/, then places and wires them into build/gds/bulsia.gds |
+| `make layout` | draws every block and the top level, extracts gm_core and the whole amplifier with `signoff extract`, and writes build/wells/gm_core.spice and build/wells/bulsia.spice, Magic's netlists with the junction of every n-well, which signoff simulates |
+| `make typical` | draws the blocks, then runs every bench once at tt on nominal devices and prints its figures (the main job) |
+| `make rules` | measures LU.b and the wide-metal spacing rules on each drawn block and on the whole amplifier, and fails on a broken rule |
 | `make test` | sets up, runs the tests of the measurement code, the model's testbench (`make model_test`), `make rules`, `signoff run` on each configuration in signoff/, and prints signoff/pending; this is what CI runs |
 | `make model_test` | compiles the model with its self-checking testbench in Icarus, and checks that every bad parameter file in tests/cases/model is refused |
 | `make model_params` | runs the model bench at the four corners and writes model/params |
 | `make model_records` | runs the model over the ±20 mV transfer curve at both common modes and a 64-period spectrum at 30 mVpp, 10 kHz, and prints their figures |
 | `make plots` | runs the ac, loop and startup benches at the three corners and the model records, and redraws the datasheet's plots in doc/ |
-| `make picture` | redraws doc/gm_core_layout.png from the built GDS |
+| `make picture` | redraws doc/gm_core_layout.png and doc/bulsia_layout.png from the built GDS |
 | `make cmrr_200`, `make crossings`, `make startup_ramps` | the runs outside CI: CMRR over 200 samples, the short benches at the seven crossings, and start-up from four supply ramps with two vref sources at every corner and crossing; each writes to build/runs/ |
 
 One offset run (one mismatch sample, 20 µs transient of the whole amplifier) takes 1.5 s of one core. The model bench takes about 15 s of one core at each corner. The whole of CI (`bash .ci/run`, with `signoff run` on both configurations, the gain row over 30 samples at four corners, the model bench and the two circuit faults) took 6 min 54 s on 8 cores (44 CPU-minutes) in a fresh clone with an empty HOME, so about 25 minutes are expected on 2 cores (estimated from the CPU time, not run).
@@ -78,9 +79,9 @@ One offset run (one mismatch sample, 20 µs transient of the whole amplifier) ta
 | folder | contents |
 | --- | --- |
 | cells/ | one hand-written SPICE subcircuit a block: ssf, divider, summer, bias, and the levels above them (gm_core, bulsia) |
-| layout/ | gm_core.py, the script that draws the core from the sizes in its schematics; wells.py, which adds every n-well's junction to the extracted netlist; rules.py, which measures LU.b and the wide-metal spacing rules on its GDS; picture.py, which draws doc/gm_core_layout.png |
-| benches/ | ngspice decks, one a row of the specification (headroom.sp holds the drivers' VSD, a row of the project's own), ssf_loop.py (the follower-loop probe), model_bench.py (the model's parameters from block simulations and its comparison with the transistors), startup_ramp.sp and crossings.toml for the runs outside CI |
+| layout/ | draw.py, the drawing helpers that the block scripts share; gm_core.py, summer.py and bias.py, which draw each block from the sizes in its schematic; bulsia.py, which places the three blocks and wires the top level; wells.py, which adds every n-well's junction to an extracted netlist; rules.py, which measures LU.b and the wide-metal spacing rules on a GDS; picture.py, which draws the layout pictures in doc/ |
+| benches/ | ngspice decks, one a row of the specification (headroom.sp holds the drivers' VSD, a row of the project's own), ssf_loop.py (the follower-loop probe), startup.py (the startup decks on any netlist of the bias, with the start-up device found by its terminals), model_bench.py (the model's parameters from block simulations and its comparison with the transistors), startup_ramp.sp and crossings.toml for the runs outside CI |
 | model/ | bulsia.sv, the real-number model; tb/, its testbenches; params/, its parameters at tt, slow_cold, fast_hot and sf_hot, generated by `make model_params`; records.py, the figures of the model records |
-| signoff/ | bulsia.toml (the whole amplifier), gm_core.toml (the drawn core), the locked limits they include, and the pending list |
+| signoff/ | bulsia.toml (the whole amplifier, every row, with the three blocks extracted), gm_core.toml, summer.toml and bias.toml (each drawn block alone), bulsia_drawn.toml (the whole amplifier drawn as one cell), the locked limits that bulsia.toml and gm_core.toml include, and the pending list |
 | tests/ | tests of the measurement code on stand-in amplifiers and small layouts with known figures (inputs in tests/cases/), and the planted faults (tests/faults/) |
 | doc/ | the datasheet, design notes, the design review, the plots and plots.py, which generates them (the layout picture comes from layout/picture.py) |
