@@ -72,7 +72,7 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with OSDI, KL
 | `make picture` | redraws doc/gm_core_layout.png and doc/bulsia_layout.png from the built GDS |
 | `make cmrr_200`, `make crossings`, `make startup_ramps` | the runs outside CI: CMRR over 200 samples, the short benches at the seven crossings, and start-up from four supply ramps with two vref sources at every corner and crossing; each writes to build/runs/ |
 
-One offset run (one mismatch sample, 20 µs transient of the whole amplifier) takes 1.5 s of one core. The model bench takes about 15 s of one core at each corner. The whole of CI (`bash .ci/run`, with `signoff run` on both configurations, the gain row over 30 samples at four corners, the model bench and the two circuit faults) took 6 min 54 s on 8 cores (44 CPU-minutes) in a fresh clone with an empty HOME, so about 25 minutes are expected on 2 cores (estimated from the CPU time, not run).
+One offset run (one mismatch sample, 20 µs transient of the whole amplifier with the three blocks extracted) takes about 5.8 s of one core, and one cmrr run about 2.2 s. The model bench takes about 15 s of one core at each corner. The whole of CI (`bash .ci/run`, with `signoff run` on the five configurations, the gain row over 30 samples at four corners, the offset rows over 30 samples at four corners, the model bench and the two circuit faults) took 9 min 47 s on 8 cores (64 CPU-minutes) in a fresh clone with an empty HOME, so about 35 minutes are expected on 2 cores (estimated from the CPU time, not run).
 
 ## Layout of the repository
 
