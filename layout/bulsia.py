@@ -70,7 +70,7 @@ def block(name):
     trunks = {}
     for shape in cell.shapes(layout.layer(*LAYERS["Metal4.text"])).each():
         point = pya.Point(shape.text.x, shape.text.y)
-        under = [polygon.bbox() for polygon in metal.each() if polygon.inside(point) or polygon.bbox().contains(point)]
+        under = [polygon.bbox() for polygon in metal.each() if polygon.bbox().contains(point)]
         if not under:
             raise RuntimeError(f"{name}: label {shape.text.string} lies on no Metal4")
         trunks.setdefault(shape.text.string, []).append(under[0].to_dtype(layout.dbu))
