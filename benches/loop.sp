@@ -57,5 +57,28 @@ echo "t0_db = $&t0_db"
 set wr_singlescale
 set wr_vecnames
 wrdata icf_loop.txt tdb tph
+
+* loop gain at 10 hz with out held at 0.15, 0.3 and 0.45 v by the input
+set levels = ( low mid high )
+foreach n 1 2 3
+  let half = 7.5m * ($n - 2)
+  let minus = -half
+  alter vp dc = $&half
+  alter vn dc = $&minus
+  alter vprobe acmag=1
+  alter iprobe acmag=0
+  ac lin 1 10 10
+  let tvl = real(-v(out) / (v(out) + 1))
+  set tv_value = $&tvl
+  alter vprobe acmag=0
+  alter iprobe acmag=1
+  ac lin 1 10 10
+  let til = real(-(1 + i(vprobe)) / i(vprobe))
+  let tl = ($tv_value * til - 1) / ($tv_value + til + 2)
+  echo "t0_$levels[$n] = $&tl"
+  op
+  let outl = v(out)
+  echo "out_v_$levels[$n] = $&outl"
+end
 .endc
 .end

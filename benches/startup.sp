@@ -37,6 +37,20 @@ meas tran out_enabled find v(out) at=400u
 meas tran idd_on avg i(vdd) from=190u to=200u
 meas tran idd_off avg i(vdd) from=250u to=255u
 let ripple = out_max - out_min
+
+* out through each enable edge, and the last time that it is more than 5 mV from where it settles
+meas tran fall_min min v(out) from=199.9u to=259.9u
+meas tran fall_max max v(out) from=199.9u to=259.9u
+meas tran rise_min min v(out) from=259.9u to=400u
+meas tran rise_max max v(out) from=259.9u to=400u
+let fall_error = abs(v(out) - out_disabled)
+let rise_error = abs(v(out) - out_enabled)
+meas tran fall_settle when fall_error=5m cross=last from=200u to=259.9u
+meas tran rise_settle when rise_error=5m cross=last from=260u to=400u
+let fall_valid_us = (fall_settle - 200u) * 1e6
+let rise_valid_us = (rise_settle - 260u) * 1e6
+let edge_min = min(fall_min, rise_min)
+let edge_max = max(fall_max, rise_max)
 let idd_on_ua = -idd_on * 1e6
 let idd_off_ua = -idd_off * 1e6
 echo "vout_v = $&vout"
@@ -47,6 +61,14 @@ echo "idd_on_ua = $&idd_on_ua"
 echo "idd_off_ua = $&idd_off_ua"
 echo "iref_ratio = $&iref_ratio"
 echo "startup_branch_na = $&istart_na"
+echo "out_fall_min_v = $&fall_min"
+echo "out_fall_max_v = $&fall_max"
+echo "out_rise_min_v = $&rise_min"
+echo "out_rise_max_v = $&rise_max"
+echo "out_edge_min_v = $&edge_min"
+echo "out_edge_max_v = $&edge_max"
+echo "fall_valid_us = $&fall_valid_us"
+echo "rise_valid_us = $&rise_valid_us"
 
 * curves for the datasheet
 set wr_singlescale
