@@ -7,7 +7,7 @@ BENCHES := function gain cmrr offset ac loop ssf startup thd supply headroom noi
 CROSSINGS := ss_cold_low_bcs,ff_hot_low,tt_bcs,tt_wcs,sf_cold_low,fs_hot_low,fs_cold_low
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout KLAYOUT_HOME=$(CURDIR)/build/klayout
 
-.PHONY: setup gds layout rules picture typical test unit model_test model_records model_params signoff pending cmrr_200 crossings startup_ramps plots
+.PHONY: setup gds layout rules picture typical test unit model_test model_records model_params signoff pending cmrr_200 crossings startup_ramps plots noise_split
 
 setup:
 	@bash scripts/setup.sh
@@ -112,6 +112,10 @@ pending:
 test: unit model_test rules signoff pending
 
 # runs outside CI, recorded in doc/design_notes.rst
+# the split names devices by their schematic names, so it runs on the schematic
+noise_split: setup
+	signoff sim benches/noise_split.toml noise_split --corner tt,slow_cold,fast_hot,sf_hot --schematic --out build/runs/noise_split
+
 cmrr_200: layout
 	signoff sim signoff/bulsia.toml cmrr --corner slow_cold --samples 200 --out build/runs/cmrr_200
 
