@@ -7,7 +7,7 @@ BENCHES := function gain cmrr offset ac loop ssf startup thd supply headroom noi
 CROSSINGS := ss_cold_low_bcs,ff_hot_low,tt_bcs,tt_wcs,sf_cold_low,fs_hot_low,fs_cold_low
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout KLAYOUT_HOME=$(CURDIR)/build/klayout
 
-.PHONY: setup gds layout rules picture typical test unit model_test model_records model_params signoff pending cmrr_200 crossings startup_ramps plots noise_split
+.PHONY: setup gds layout rules picture typical test unit model_test model_records model_params model_spread signoff pending cmrr_200 crossings startup_ramps plots noise_split
 
 setup:
 	@bash scripts/setup.sh
@@ -54,6 +54,8 @@ signoff: layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 MODEL_BUILD ?= build/model
+MODEL_PARAMS ?= model/params
+MODEL_SPREAD ?= model/params/spread
 MODEL_CASES := $(filter-out %/known.params,$(wildcard tests/cases/model/*.params))
 
 # every bad parameter file names its fatal message on a "# expect:" line
@@ -74,9 +76,9 @@ model_test: setup
 	    echo "model_test: $$params did not fail with: $$expect"; cat $(MODEL_BUILD)/steps_bad.log; exit 1; }; \
 	  echo "model_test: refused $$params ($$expect)"; \
 	done
+	python3 model/spread.py check $(MODEL_SPREAD) $(MODEL_PARAMS) --build $(MODEL_BUILD)/spread
 
 # runs outside CI; MODEL_PARAMS holds one parameter file per corner, written by the comparison bench
-MODEL_PARAMS ?= model/params
 MODEL_RECORDS ?= build/runs/model_records
 
 model_records: setup
@@ -104,6 +106,23 @@ model_params: layout
 	@for corner in tt slow_cold fast_hot sf_hot; do \
 	  cp build/runs/model/spec/model/$$corner/bulsia.params model/params/$$corner.params || exit 1; \
 	done
+	python3 model/spread.py params $(MODEL_SPREAD) $(MODEL_PARAMS)
+
+# runs outside CI; the samples, their statistics and the low and high parameter files are committed in MODEL_SPREAD
+# a missed row makes signoff sim exit 1, so its exit is ignored and spread.py checks that every sample ran
+SPREAD_RUNS ?= build/runs/model_spread
+SPREAD_CORNERS := tt,slow_cold,fast_hot,sf_hot
+SPREAD_SAMPLES ?= 30
+SPREAD_CORES ?= 2
+
+model_spread: layout
+	-signoff sim signoff/bulsia.toml offset --corner $(SPREAD_CORNERS) --samples $(SPREAD_SAMPLES) --at vicm=0.3,0.45 \
+	  -j $(SPREAD_CORES) --out $(SPREAD_RUNS)/offset
+	-signoff sim signoff/bulsia.toml cmrr --corner $(SPREAD_CORNERS) --samples $(SPREAD_SAMPLES) \
+	  -j $(SPREAD_CORES) --out $(SPREAD_RUNS)/cmrr
+	python3 model/spread.py statistics $(SPREAD_RUNS)/offset $(SPREAD_RUNS)/cmrr $(MODEL_SPREAD) \
+	  --samples $(SPREAD_SAMPLES) --corners $(SPREAD_CORNERS)
+	python3 model/spread.py params $(MODEL_SPREAD) $(MODEL_PARAMS)
 
 pending:
 	@echo "== signoff/pending"

@@ -38,17 +38,19 @@ meas tran idd_on avg i(vdd) from=190u to=200u
 meas tran idd_off avg i(vdd) from=250u to=255u
 let ripple = out_max - out_min
 
-* out through each enable edge, and the last time that it is more than 5 mV from where it settles
+* out through each enable edge, and how long after the edge it last stood more than 5 mV from where it settles
 meas tran fall_min min v(out) from=199.9u to=259.9u
 meas tran fall_max max v(out) from=199.9u to=259.9u
 meas tran rise_min min v(out) from=259.9u to=400u
 meas tran rise_max max v(out) from=259.9u to=400u
 let fall_error = abs(v(out) - out_disabled)
 let rise_error = abs(v(out) - out_enabled)
-meas tran fall_settle when fall_error=5m cross=last from=200u to=259.9u
-meas tran rise_settle when rise_error=5m cross=last from=260u to=400u
-let fall_valid_us = (fall_settle - 200u) * 1e6
-let rise_valid_us = (rise_settle - 260u) * 1e6
+let fall_late = (fall_error gt 5m) * (time - 200u)
+let rise_late = (rise_error gt 5m) * (time - 260u)
+meas tran fall_valid max fall_late from=200u to=259.9u
+meas tran rise_valid max rise_late from=260u to=400u
+let fall_valid_us = fall_valid * 1e6
+let rise_valid_us = rise_valid * 1e6
 let edge_min = min(fall_min, rise_min)
 let edge_max = max(fall_max, rise_max)
 let idd_on_ua = -idd_on * 1e6

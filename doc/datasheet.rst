@@ -382,6 +382,9 @@ Runs
    * - I
      - ``signoff run signoff/summer.toml`` and ``signoff run signoff/bias.toml``
      - CI; DRC, LVS and one row of each drawn block, the rest from the schematics
+   * - J
+     - ``make model_spread``
+     - outside CI; the offset bench at 30 samples of each corner and vicm 0.3 and 0.45 V, and the cmrr bench at 30 samples of each corner, with the three blocks extracted; its samples and statistics are committed in model/params/spread
 
 The short benches were also run at the seven crossings of the ranges (``make crossings``, with sf and fs at 1.14 V, hot and cold) and start-up after four supply ramps with two vref sources (``make startup_ramps``), with the core extracted and summer and bias from their schematics, before those two were drawn. Every row held there. Their tables are in the design notes.
 
@@ -458,7 +461,7 @@ With en low the target is vref and idd is idd_off_a. An unknown en makes out and
      - 1.0
      - update step in ns
 
-The parameter file has one ``name = value`` line for each parameter below, and ``#`` comment lines. A missing file, a missing, repeated or unknown name, or a value that is not a plain number stops the simulation with ``$fatal``. model/params holds one file for each corner, written by the model bench (``make model_params``).
+The parameter file has one ``name = value`` line for each parameter below, and ``#`` comment lines. A missing file, a missing, repeated or unknown name, or a value that is not a plain number stops the simulation with ``$fatal``. model/params holds one file for each corner, written by the model bench (``make model_params``), and model/params/spread two more for each corner with the offset and common-mode spread of the mismatch samples.
 
 .. list-table:: parameters (run E)
    :header-rows: 1
@@ -564,3 +567,48 @@ A chip testbench instantiates the model as any module::
      .vdd(vdd), .vss(vss), .en(en), .inp(inp), .inn(inn), .vref(vref), .out(out), .idd(idd));
 
 and is compiled with ``iverilog -g2012`` together with model/bulsia.sv.
+
+Offset and common-mode spread
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The block simulations of the model bench have no mismatch, so offset_v and cm_vv of the nominal files are below 1 nV and 1 nV/V. To simulate a chip with the spread of the transistors, the testbench names one of the spread files in model/params/spread instead, for example ``PARAMS("model/params/spread/slow_cold_low.params")``. Each corner has two of them. {corner}_low.params sets offset_v and cm_vv at mean − 3σ of 30 mismatch samples and {corner}_high.params at mean + 3σ, and every other parameter is that of the corner's nominal file. Both terms of a file are at the same end, so the two files bound a mismatched amplifier at the corner and neither is a sample.
+
+offset_v is the input-referred offset of the offset bench at vicm 0.3 V, which equals vref, so the model's common-mode term is zero there. cm_vv is the output shift of the cmrr bench from vicm 0.3 to 0.45 V at vd = 0, divided by the sample's own gain and by 0.15 V. The samples are those that signoff draws (seeds 1 to 30 at each corner) on the three extracted blocks. model/params/spread/samples.txt holds the figures of every sample and statistics.txt their mean and sigma (over n − 1).
+
+.. list-table:: spread of the offset and of the input-referred shift from vicm 0.3 to 0.45 V, 30 samples (run J)
+   :header-rows: 1
+
+   * - corner
+     - offset, mean and σ
+     - shift, mean and σ
+     - offset_v, low and high file
+     - shift, low and high file
+     - CMRR, low and high file
+   * - tt
+     - +0.437, 1.702 mV
+     - −5.03, 4.79 µV
+     - −4.669, +5.543 mV
+     - −19.40, +9.34 µV
+     - 77.8, 84.1 dB
+   * - slow_cold
+     - +0.409, 1.715 mV
+     - −5.56, 7.50 µV
+     - −4.736, +5.554 mV
+     - −28.06, +16.94 µV
+     - 74.6, 78.9 dB
+   * - fast_hot
+     - +0.482, 1.679 mV
+     - −5.42, 4.35 µV
+     - −4.556, +5.519 mV
+     - −18.46, +7.62 µV
+     - 78.2, 85.9 dB
+   * - sf_hot
+     - +0.467, 1.652 mV
+     - −6.54, 5.77 µV
+     - −4.490, +5.424 mV
+     - −23.85, +10.77 µV
+     - 76.0, 82.9 dB
+
+The shift equals 0.15 V·cm_vv, and the CMRR of a file is ``20·log10(1/abs(cm_vv))``. The CMRR row of the electrical characteristics takes mean − 3σ of the samples' CMRR in dB, which one sample with almost no shift pulls down, so it reads lower than the files.
+
+``make model_test`` runs the model in Icarus with each of the eight files (model/tb/spread_tb.sv). It measures the offset at zero input over the gain of a +15 mV step, as the offset bench does, and the input-referred shift from vicm 0.3 to 0.45 V, and holds both to mean ± 3σ of statistics.txt within 1e-6 of the value plus 1 pV. The eight files agree within 3.1e-9 of the value. The same test recomputes the statistics from samples.txt and requires every other parameter to equal the nominal file's. ``make model_params`` rewrites that part of the spread files from the committed statistics. ``make model_spread`` reruns the samples and rewrites every file of model/params/spread, in 33 CPU-minutes (17 minutes on two cores, set by ``SPREAD_CORES``).
