@@ -743,44 +743,112 @@ Supply current and the powered-down output
 Gain spread with common mode
    With the first sizes the gain error at fast_hot moved from −0.58 % at vicm 0.3 V to +0.79 % at 0.45 V, because the short driver sat at 0.19 to 0.23 V of VSD, where its output conductance is 0.8 to 1.2 % of its gm. The halved driver width and the lower VGS of the wider MF give it 0.30 V or more at fast_hot, and the spread there is now −0.60 to −0.10 % (``signoff run signoff/gm_core.toml``, gain_error_drawn). At sf_hot, where the output cell's driver kept 0.146 V, it is −0.57 to +0.12 % against −0.53 to +2.04 % before.
 
-Noise by device
-   The noise bench at tt, run once with a points-per-summary of 1 on the noise line, gives each device's share of the 63.2 µVrms (schematic, first sizes, before the core was drawn; not run again after the resize, which reads 65.5 µVrms at tt on the extracted core):
+Input noise
+-----------
 
-   .. list-table::
-      :header-rows: 1
+The input noise is mostly white. Before the resize below it read 65.5 µVrms at tt and 69.7 µVrms at sf_hot against the 40 µVrms of the stretch row, 58.4 µVrms of it between 10 kHz and 1 MHz. ``make noise_split`` runs benches/noise_split.sp on the schematic at the four corners: one .noise per band (10 Hz to 10 kHz, 10 kHz to 1 MHz) with a summary a band, whose per-device integrals benches/noise_groups.py adds in squares by group (the schematic's instance names give the groups, which is why the split runs on the schematic; its totals equal the noise bench's on the extracted blocks to 0.1 µVrms).
 
-      * - devices
-        - share of the noise power
-        - µVrms
-      * - MD, four drivers
-        - 19.0 %
-        - 27.6
-      * - MS, four N units
-        - 18.8 %
-        - 27.4
-      * - MSU, eight P units
-        - 16.2 %
-        - 25.5
-      * - summer mirror
-        - 15.2 %
-        - 24.6
-      * - R of both cells
-        - 8.4 %
-        - 18.3
-      * - ML
-        - 7.9 %
-        - 17.8
-      * - divider
-        - 7.5 %
-        - 17.3
-      * - MF
-        - 6.8 %
-        - 16.5
-      * - everything else (bias, cascodes, output stage, Rz)
-        - 0.1 %
-        - 2.0
+.. list-table:: input-referred noise by group, µVrms, below and above 10 kHz (``make noise_split``, schematic; before: the landed circuit with R = 10 kΩ, after: the present one)
+   :header-rows: 1
 
-   No single group reaches the 40 µVrms stretch row when removed, so no change was made for it.
+   * - group
+     - before, tt
+     - before, sf_hot
+     - after, tt
+     - after, sf_hot
+   * - MD, four drivers
+     - 21.7 / 26.8
+     - 23.9 / 28.6
+     - 7.6 / 18.3
+     - 8.3 / 19.2
+   * - MS, four N sinks
+     - 12.3 / 25.9
+     - 13.2 / 26.5
+     - 8.3 / 17.6
+     - 8.9 / 17.9
+   * - MSU, P sources
+     - 6.9 / 24.6
+     - 7.7 / 26.1
+     - 3.1 / 11.0
+     - 3.4 / 11.7
+   * - summer mirror
+     - 13.1 / 21.1
+     - 14.8 / 22.9
+     - 5.5 / 8.8
+     - 6.2 / 9.6
+   * - R of both cells
+     - 1.8 / 18.2
+     - 1.9 / 19.0
+     - 1.2 / 11.5
+     - 1.2 / 12.0
+   * - divider
+     - 1.7 / 17.2
+     - 1.8 / 17.9
+     - 1.0 / 9.9
+     - 1.0 / 10.3
+   * - ML
+     - 4.0 / 13.4
+     - 4.4 / 14.0
+     - 1.6 / 6.0
+     - 1.8 / 6.3
+   * - MF
+     - 3.8 / 12.6
+     - 4.1 / 13.0
+     - 1.4 / 5.3
+     - 1.6 / 5.5
+   * - total
+     - 29.7 / 58.4
+     - 32.7 / 61.5
+     - 13.2 / 33.8
+     - 14.3 / 35.2
+   * - total, 10 Hz to 1 MHz
+     - 65.5
+     - 69.7
+     - 36.3
+     - 38.0
+
+Each current source, the copies and the mirror reach the input as their noise current times R/2, so they fall with R. MS and MD do not: an MS noise current moves the driver's current, and with it va, by i/gm_MD whatever R is, and the driver's own noise stands at the input. Their white parts fall only with more driver current, which is what the third change below bought. The resistors' part is set by 2R + R1‖R2.
+
+.. list-table:: attempts on the noise row, in order, each on top of the one before (``make noise_split`` on the schematic; other rows by their benches on the schematic at the four corners where named)
+   :header-rows: 1
+
+   * - attempt
+     - change and reason
+     - tt / sf_hot, µVrms
+     - rows that moved
+   * - 1
+     - R as four units in parallel (5 kΩ), divider three units in series against three in parallel (R1‖R2 = 6 kΩ), Cc 3 pF to hold the crossover, MD 120/1 µm (four times the gate area, for its 1/f noise)
+     - 42.0 / 44.1
+     - noise only was run
+   * - 2
+     - R as five units (4 kΩ), Cc 3.75 pF: every R-scaled group falls by a further 20 %
+     - 39.0 / 40.9
+     - noise only was run
+   * - 3
+     - MS as three N half units (1.5 IB through each driver) and a P half unit added to each MSU, so that MF keeps IB: the white noise of MD and MS falls with the root of the driver current
+     - 37.9 / 39.9
+     - supply current at tt 140 µA (was 124); driver VSD at sf_hot 0.265 V
+   * - 4
+     - the summer mirror cascoded for the loop gain (section below) and Cc back to 3 pF, because the bandwidth at slow_cold fell to 1.72 MHz at 3.75 pF
+     - 37.8 / 39.8
+     - bandwidth 2.55 MHz at slow_cold, ICF margin 68.4° at sf_hot, T0 at rest 58.7 to 65.0 dB
+   * - 5
+     - MD 180/1.5 µm (2.25 times attempt 1's gate area, the same W/L): its 1/f part halves again while its induced gate noise grows less
+     - 36.2 / 38.0
+     - ICF margin 66.1° at sf_hot, follower margins 65.1° at slow_cold, bandwidth 2.79 MHz, THD −73.5 dB at sf_hot, driver VSD 0.261 V at sf_hot
+   * - 6
+     - MF and ML 45/6.6 µm, for the gain spread (section below); noise unchanged
+     - 36.3 / 38.0
+     - gain error mean ± 3σ −1.75 to +1.64 % (was −2.19 to +2.35 % after attempt 5), ICF margin 61.4° at sf_hot, follower margins 67.0°
+
+MS at L = 8 µm (twice the area at the same current) read 35.4 / 37.5 µVrms but was not taken: against the bias's 4 µm reference its current ratio moved from 2.79 to 3.50 over the corners. The induced gate noise of the drivers grows with their gate area, so attempt 5 stands near the least of 1/f and gate noise together.
+
+Loop gain over the output range
+-------------------------------
+
+With out at 0.15 V the out sink runs near weak inversion at 0.148 V of VDS, where its output conductance is at least 6 µS whatever its size, and its series power-down switch takes 2 mV more. Before the change below the ICF loop gain at fast_hot was 34.9 dB with out at 0.15 V against 45 dB at rest, so the incremental gain near that end was about 1.8 % low. The loop gain now comes from r_sb·gm_CS: the summer mirror is a low-voltage cascode mirror (mirror gates on sa, cascode gates on vbcp), so sa stays one VSG below vdd and the ML drains keep their headroom. vbcp comes from a replica of the cascode at a quarter of its size and current, lifted off vdd by two rppd units, so the mirror's VSD is 4 µA·40 kΩ (0.12 V at slow_cold, 0.17 V at tt, 0.22 V at fast_hot), which follows IB·R like every other bias.
+
+The loop bench opens the loop at out as before and then holds out at 0.15, 0.3 and 0.45 V with −15, 0 and +15 mV at the input, printing the return ratio at 10 Hz at each (t0_low, t0_mid, t0_high). Rows of the project's own hold it at 150 or more at rest and 100 or more at both ends at every corner.
 
 Design failures
 ---------------
@@ -809,7 +877,7 @@ Summer loop gain at l = 1 µm
    The first summer (mirror and output device at l = 1 µm) left the DC loop gain at 207 at fast_hot and 89 at out = 0.15 V. Raised with l = 1.5 µm. l = 2 µm was not taken, because its output pole fell to 4.1 times the crossover.
 
 Output sink at 0.15 V, fast_hot
-   The NMOS sink (two N units) needs 0.173 V at fast_hot and is 23 mV into triode at out = 0.15 V. Its output conductance rises to 19 µS there and the loop gain falls to 115 at that end of the swing. Not fixed: a wider N unit reaches only 0.146 V and costs loop gain at rest. The gain error at fast_hot stays at −0.58 % and +0.75 % and the THD at −66.8 dB.
+   The NMOS sink (two N units) needs 0.173 V at fast_hot and is 23 mV into triode at out = 0.15 V. A first estimate put the loop gain at that end at 115; measured with the loop opened at out and out held at 0.15 V it was 56 (34.9 dB) at fast_hot, 35.2 dB at ff, 85 C, 1.14 V and 36.9 dB at fs, 85 C, 1.14 V, against 45 dB at rest. A wider N unit reaches only 0.146 V, and the series switch must stay (RV-4). Fixed by cascoding the summer mirror (Loop gain over the output range, above), which raises r_sb.
 
 Bias current set by the mirror width
    With a mirror ratio of 3 (16 kΩ) IB moved 7 % for a 5 % width change, and the N-unit load ran 5 % high because the mirror PMOS sits at 0.9 V of VSD against 0.42 V on the diode. Fixed with a ratio of 8, 25 kΩ, and the mirror narrowed to 39 µm.
