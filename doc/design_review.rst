@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who had no part in it and read only the requirements and the plan. They worked concrete cases through it at the worst corners and reported the faults they could show. A second reading of the plan later added DR-11. The cascodes that the first simulations called for (DR-12) changed the architecture, and that change was reviewed the same way, by a reviewer who read only the requirements, the plan and the change (DR-13, DR-14). The first circuit was then reviewed on the schematic at its corners (RV-1 to RV-7), and the amplifier with its drawn and extracted core over mismatch and at the skewed process corners (RV-8 to RV-13). Drawing the summer, the bias and the top level turned up RL-1 to RL-4. Each finding below keeps its failing case, its severity, what was done and the bench or run that covers it. Runs marked outside CI are recorded in the design notes when they are made.
+The plan was reviewed before any circuit existed, by reviewers who had no part in it and read only the requirements and the plan. They worked concrete cases through it at the worst corners and reported the faults they could show. A second reading of the plan later added DR-11. The cascodes that the first simulations called for (DR-12) changed the architecture, and that change was reviewed the same way, by a reviewer who read only the requirements, the plan and the change (DR-13, DR-14). The first circuit was then reviewed on the schematic at its corners (RV-1 to RV-7), and the amplifier with its drawn and extracted core over mismatch and at the skewed process corners (RV-8 to RV-13). Drawing the summer, the bias and the top level turned up RL-1 to RL-4, and a review of the noise, the loop gain over the output range, the enable edges and the model found RV-14 to RV-18. Each finding below keeps its failing case, its severity, what was done and the bench or run that covers it. Runs marked outside CI are recorded in the design notes when they are made.
 
 .. list-table::
    :header-rows: 1
@@ -168,3 +168,28 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
      - minor
      - A row of the project's own (offset_every_corner) holds the same limit over 30 samples at each of the four corners: 1.64 to 1.71 mV.
      - offset bench, 30 samples at four corners, both common modes
+   * - RV-14
+     - The ICF loop gain at fast_hot was 34.9 dB with out at 0.15 V (35.2 and 36.9 dB at ff and fs, 85 C, 1.14 V), against 45 dB at rest, because the out sink runs in triode there and its series switch takes 2 mV more. The incremental gain near that end was about 1.8 % low, the source of fast_hot's −0.64 % mean gain error and −64.8 dB THD. The design notes gave 115.
+     - minor
+     - The summer mirror is cascoded (a low-voltage cascode mirror with its own replica bias), so the loop gain comes from r_sb·gm_CS. The loop bench prints T0 with out at 0.15, 0.3 and 0.45 V, and rows of the project's own hold 150 at rest and 100 at both ends at every corner. The design notes' figure is corrected.
+     - loop bench (loop_gain_rest, loop_gain_low_end, loop_gain_high_end), every corner
+   * - RV-15
+     - The model's offset and common-mode terms came from nominal blocks (1e-11 V and 1e-10 V/V), so a chip simulation saw none of the 1.7 mV offset sigma of the transistors.
+     - minor
+     - ``make model_spread`` takes the offset and the common-mode shift of 30 samples at each corner from the offset and cmrr benches and writes parameter files at mean − 3σ and mean + 3σ with the statistics they came from. ``make model_test`` runs the model with each and checks its offset and shift against those statistics.
+     - make model_test (in CI); make model_spread, outside CI
+   * - RV-16
+     - out reached 0.570 V for 0.59 µs when en fell at slow_cold and dipped to 0.022 V for 86 ns when en rose; the startup bench sampled out at fixed times only, so no row saw it.
+     - minor
+     - The startup bench reads the lowest and highest out through each edge and the time out takes to settle within 5 mV. A row of the project's own holds out within 0.1 to 0.5 V through both edges at every corner, and the power-down sequence of the summer was mended (design notes).
+     - startup bench (enable_edge_low, enable_edge_high), every corner
+   * - RV-17
+     - The noise row's pending reason named 1/f noise, but 58.4 of the 65.5 µVrms at tt lay above 10 kHz (a white floor near 55 nV/√Hz), the table by device predated the resize, and no attempt on the circuit was recorded.
+     - serious
+     - ``make noise_split`` gives the noise by group in two bands. Six attempts are recorded in the design notes: R 4 kΩ, a 6 kΩ divider, Cc 3 pF, the drivers at 1.5 IB with 2.25 times their first gate area. The row reads 36.3 µVrms at tt and 38.0 µVrms at sf_hot on the schematic.
+     - noise bench (noise, stretch), every corner; make noise_split, outside CI
+   * - RV-18
+     - The offset row named three corners, so sf_hot never judged the offset, though the specification holds every row at every corner unless it says otherwise.
+     - minor
+     - The locked limits now give the offset row no corners, and they are copied unchanged. signoff samples a row without corners at tt alone (RL-4), so the row of the project's own, offset_every_corner, holds the same limit over 30 samples at each of the four corners.
+     - offset bench, 30 samples, four corners, both common modes
