@@ -39,7 +39,7 @@ Pins
      - differential input, no DC input current
    * - vref
      - input
-     - reference for out; it sinks or sources the divider current, up to 0.75 µA
+     - reference for out; it sinks or sources the divider current, up to 2.25 µA (R1 + R2 = 66.7 kΩ), so a 100 Ω source raises the gain by 0.15 %
    * - out
      - output
      - v(vref) + 10·(v(inp) − v(inn))
@@ -335,8 +335,8 @@ The amplifier is delivered as one GDS cell, bulsia (``make gds`` writes build/gd
      - 153.4 by 156.4 µm
      - 23,989 µm²
    * - summer
-     - 41.0 by 86.7 µm
-     - 3,557 µm²
+     - 54.1 by 118.0 µm
+     - 6,389 µm²
    * - bias
      - 67.6 by 82.1 µm
      - 5,555 µm²

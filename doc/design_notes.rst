@@ -26,7 +26,7 @@ Blocks
      - R1 (nine units in series) and R2 (one unit); vss is the substrate under the rppd bodies
    * - summer
      - vdd vss en sa sb out vbn
-     - PMOS mirror, PMOS output device, NMOS sink with a power-down switch, Rz and Cc, power-down pull-up on sb
+     - cascoded PMOS mirror with its cascode bias (replica, two lift units, an N half unit), PMOS output device, NMOS sink with a power-down switch, Rz and Cc, power-down pull-up on sb
    * - bias
      - vdd vss en vbp vbn vbc
      - beta multiplier (ratio 8, 25 kΩ), start-up, enable inverter, cascode bias, power-down switches
@@ -300,10 +300,10 @@ Planted faults
      - the upper end of r1h on fb instead of n8, in the divider netlist and in the drawn core, so R1 has eight units
      - function_typical: 8.969 V/V at tt
    * - tests/faults/miller_cap_small.patch
-     - the Miller capacitor drawn 10 by 10 µm instead of 31.6 by 31.6 µm (about 0.15 pF), in the schematic, from which layout/summer.py draws it
-     - phase_margin: −30.7° at tt, −27.7° at slow_cold, −33.7° at fast_hot, −34.1° at sf_hot
+     - the Miller capacitor drawn 10 by 10 µm instead of 44.7 by 44.7 µm (about 0.15 pF for 3 pF), in the schematic, from which layout/summer.py draws it
+     - phase_margin: −61.8° at tt, −58.3° at slow_cold, −65.1° at fast_hot, −65.3° at sf_hot (schematic)
 
-Figures of the two circuit faults come from the faults check of ``signoff run signoff/bulsia.toml`` with the three blocks extracted, and its loop logs. Both faults rebuild the drawn blocks (``make layout``), so each reaches the extracted netlist. With one Rz unit the Miller fault now crosses over lower and with less margin than with four (−4.0° at fast_hot before the resize). The divider fault keeps LVS matched (``signoff run signoff/gm_core.toml`` on the patched copy), so it is a design slip and not a drawing error.
+Figures of the divider fault come from the faults check of ``signoff run signoff/bulsia.toml`` with the three blocks extracted, and those of the Miller fault at 3 pF from ``signoff sim signoff/bulsia.toml loop --schematic`` on a patched copy, where the loop crosses over at 6.5 to 7.6 MHz. Both faults rebuild the drawn blocks (``make layout``), so each reaches the extracted netlist. With one Rz unit the Miller fault now crosses over lower and with less margin than with four (−4.0° at fast_hot before the resize). The divider fault keeps LVS matched (``signoff run signoff/gm_core.toml`` on the patched copy), so it is a design slip and not a drawing error.
 
 Follower loop measurement
 -------------------------
@@ -402,27 +402,37 @@ Magic extracts the poly body of each rppd unit as a floating node of its own, wi
 Drawn summer and bias
 ---------------------
 
-layout/summer.py and layout/bias.py draw the other two blocks in the manner of the core, with the helpers that the three scripts share in layout/draw.py (PCells placed one at a time, gate bars, Metal2 straps, one Metal4 trunk a net fed by Metal3 drops). Each reads its sizes from its own schematic. Both route on Metal1 to Metal4 alone, except the summer's cmim, whose bottom plate is Metal5 and whose top plate is reached through TopVia1 on TopMetal1, both inside the capacitor's own box. Single-finger devices at w = 0.15 to 1 µm and the 0.13 µm switches cannot take the straps of the shared helper, so each script carries a small helper of its own for them (a poly pad on the gate and the drain led up out of the channel). Every port and every net that a bench probes is labelled on its Metal4 trunk (sa, sb and comp in the summer; vbp, vbn, vbc, nstart, ndeg and nfoot in the bias). The wire-load estimates left both schematics once the blocks were drawn.
+layout/summer.py and layout/bias.py draw the other two blocks in the manner of the core, with the helpers that the three scripts share in layout/draw.py (PCells placed one at a time, gate bars, Metal2 straps, one Metal4 trunk a net fed by Metal3 drops). Each reads its sizes from its own schematic. Both route on Metal1 to Metal4 alone, except the summer's cmim, whose bottom plate is Metal5 and whose top plate is reached through TopVia1 on TopMetal1, both inside the capacitor's own box. Single-finger devices at w = 0.15 to 1 µm and the 0.13 µm switches cannot take the straps of the shared helper, so each script carries a small helper of its own for them (a poly pad on the gate and the drain led up out of the channel). Every port and every net that a bench probes is labelled on its Metal4 trunk (sa, sb, comp, na, nb and vbcp in the summer; vbp, vbn, vbc, nstart, ndeg and nfoot in the bias). The wire-load estimates left both schematics once the blocks were drawn.
 
-.. list-table:: placement and matching of the summer (build/gds/summer.gds, 41.0 by 86.7 µm, 3,557 µm²)
+.. list-table:: placement and matching of the summer (build/gds/summer.gds, 54.1 by 118.0 µm, 6,389 µm²)
    :header-rows: 1
 
    * - group
      - order
      - matched for
      - why
-   * - mirror (xmirror_a1, a2 on sa; xmirror_b1, b2 on sb) and output device (xdrive_1, 2)
+   * - mirror (xmirror_a1, a2 on na; xmirror_b1, b2 on nb) and output device (xdrive_1, 2)
      - two rows in one n-well: D A1 B1 D1 D over D D2 B2 A2 D, one-finger dummies on vdd at the row ends
      - the sb to sa mirror ratio and the output device's density against the mirror, which set part of the offset
      - every pair lies on a diagonal about one centre, so a linear gradient cancels in either direction, and the outer fingers see the same neighbours as the inner ones
-   * - sinks (xsink_1, 2), each drawn as two half units of 8 by 4 µm in two fingers
-     - two rows: D s1 s2 D over D s2 s1 D, vss spines at the sides
-     - the sink current copied from vbn
-     - the same finger width, length and orientation as the bias's N half units, so the copy follows the reference, and the common centroid keeps both sinks on one centre
-   * - cmim and Rz
-     - cmim under the transistors with its bottom plate (Metal5) on out, Rz (one rppd unit) up the right edge with its comp end beside the capacitor
+   * - cascodes (xcasc_a as A, xcasc_b as B), each drawn as two one-finger halves of 15 by 0.5 µm
+     - one row above the group in the same n-well: D B A A B D at one pitch over the group's width, one-finger dummies on vdd at the ends
+     - the drain voltage of the two mirror sides, na against nb
+     - both cascodes share the group's centre, and with the B halves outside, na and nb run on neighbouring tracks between the group and the row with trunks of 8.4 and 10.8 µm (15.1 and 15.4 fF of wiring)
+   * - cascode bias: xreplica (R), xlift_1 and 2, xcasbias
+     - R at the left end of the cascode row, over the top of the rppd column that holds the lift units; xcasbias in the sink rows
+     - the mirror's VSD, which is the 160 mV lift (4 µA through the two units) plus R's VSG less the cascodes' VSG
+     - R has the cascodes' well, orientation and length at their current density, so its VSG follows theirs, and nlift reaches R over a 2 µm trunk
+   * - sinks (xsink_1, 2), each drawn as two half units of 8 by 4 µm in two fingers, and xcasbias (C), one half unit
+     - two rows above the cascodes: D s1 s2 C D over D s2 s1 D D, vss spines at the sides
+     - the sink current and the 4 µA of xcasbias, copied from vbn
+     - the same finger width, length and orientation as the bias's N half units, so the copies follow the reference, the common centroid keeps both sinks on one centre, and C has the neighbours that the sinks have
+   * - cmim, Rz and the lift units
+     - cmim (44.7 by 44.7 µm) at the bottom, flush with the right edge, with its bottom plate (Metal5) on out; Rz and the two lift units in one column of rppd units at the left edge, Rz next to the capacitor
      - the polarity of Cc and the capacitance on comp
-     - the driven out node takes the bottom plate's parasitic, and comp reaches Rz through 2.9 µm of TopMetal1 with no trunk of its own
+     - the driven out node takes the bottom plate's parasitic, comp reaches Rz through 3.7 µm of TopMetal1 with no trunk of its own, and every trunk above the capacitor has a clear way up on Metal5
+
+A strip at the right edge of the summer, 11 µm wide beside the n-well (x = 42.9 to 54.1 µm, y = 47.1 to 101.1 µm, the out drop at x = 52.0 µm), holds no device and only the out drop, so that further single-finger switches can be placed there with the narrow() helper of layout/summer.py. An NMOS placed in that strip must lie within 20 µm of the lower vss tie of the sink rows (y = 104.1 µm), or bring a tie of its own. Four trial switches (PMOS 8 by 0.5 µm and 0.15 by 0.13 µm in a well joined to the block's, NMOS 8 by 0.13 µm and 0.15 by 0.5 µm near the tie) were placed there in a copy of the script outside the repository, wired by the same trunk helper, and passed the kit's DRC deck and layout/rules.py. They are not part of the block.
 
 .. list-table:: placement and matching of the bias (build/gds/bias.gds, 67.6 by 82.1 µm, 5,555 µm²)
    :header-rows: 1
@@ -448,7 +458,7 @@ layout/summer.py and layout/bias.py draw the other two blocks in the manner of t
      - the 25 kΩ of the beta multiplier (S with the four H in parallel) and the lift unit's IB·R
      - the four shunt units and the S, L pair share one centroid
 
-The summer's only n-well and every n-well of the bias are on vdd, so neither block needs the junctions of layout/wells.py, and signoff simulates Magic's netlist of each. ``signoff run signoff/summer.toml`` and ``signoff run signoff/bias.toml`` find no DRC error in the kit's deck and an LVS match (summer 15 devices and 9 nets, bias 26 devices and 14 nets after merging) and hold their rows at the four corners, each with that block alone extracted and the rest from their schematics: the ICF margin with the drawn summer is 68.3° at tt and 63.4° at sf_hot, and the output after the supply ramp with the drawn bias is 0.4001 V at tt and 0.4004 V at sf_hot. ``make rules`` reads a worst tie distance of 5.4 µm in the summer and 14.35 µm in the bias, and no short wide-line space in either.
+The summer's only n-well and every n-well of the bias are on vdd, so neither block needs the junctions of layout/wells.py, and signoff simulates Magic's netlist of each. ``signoff run signoff/summer.toml`` and ``signoff run signoff/bias.toml`` find no DRC error in the kit's deck and an LVS match (summer 18 devices and its 7 ports, bias 26 devices and 14 nets after merging) and hold their rows at the four corners, each with that block alone extracted and the rest from their schematics: the ICF margin with the drawn summer is 67.5° at tt, 72.2° at slow_cold, 62.6° at fast_hot and 61.2° at sf_hot, 0.16 to 0.21° below the schematic summer (``signoff sim signoff/summer.toml loop --schematic``), and the output after the supply ramp with the drawn bias is 0.4001 V at tt and 0.4004 V at sf_hot. ``make rules`` reads a worst tie distance of 5.4 µm in the summer and 14.35 µm in the bias, and no short wide-line space in either.
 
 Extraction renumbers the devices, so the startup bench's probe of the start-up device (xkick) no longer names it in an extracted bias. benches/startup.py finds that device in the netlist that signoff supplies by its terminals (the one sg13_lv_nmos with its gate on nstart and its drain or source on vbp, since extraction may swap them), points the deck's probe at it and runs benches/startup.sp or benches/startup_ramp.sp as they stand, with any block that the netlist lacks taken from its schematic. On the schematic it gives the plain deck's figures to the last digit (tt), and on the extracted bias it finds X58.
 
@@ -920,6 +930,9 @@ Operating point through a fallback
 
 First drawing of the summer and the bias
    The kit's DRC found, in the first summer, contacts outside the poly of the 0.13 µm power-down switch (Cnt.g), Metal3 and Metal4 shapes below the minimum area (M3.d, M4.d) and Via2 too close (V2.b), and in the first bias the same Cnt.g fault on its 0.13 µm and single-finger devices with Metal1 and Metal2 width and area faults beside them (M1.a, M1.d, M2.b) (``signoff run signoff/summer.toml --only drc`` and likewise for bias). The gate bar that the shared helper draws on a 0.13 µm gate is too narrow to hold a contact, so the switch got a wider bar, and the small devices a poly pad and their own straps, and the via stacks were moved off the drop columns. Both then passed DRC and LVS.
+
+Redrawing the summer with its cascodes
+   The first drawing of the cascoded summer stopped in ``make gds`` for want of a Metal3 column, first for nb at a cascode half and then for out through the group, because the one-finger halves had 2 µm pins and the out drop rose through the transistors. The cascode halves and the mirror group now take 4 µm pins, and the out drop rises at the right edge. The kit's DRC then found the cascode row off the 5 nm grid (an unrounded pitch) and Metal3 below its minimum area where the vdd trunk lay exactly on its pins (M3.d) (``signoff run signoff/summer.toml --only drc,lvs``), and a build with the planted 10 µm capacitor stopped for want of a column for out, because the transistors followed the capacitor's top down and the out drop had to rise through them. The pitch is rounded, the vdd trunk lies one track off its pins, the capacitor stands flush with the right edge, and the well starts above the rppd column whatever the capacitor's size. Trial switches at w = 0.15 µm then left Metal1 below its minimum area at the vias of narrow() (M1.d), which now pads them.
 
 Top level rotated by a displacement
    The first assembly placed a block with ``pya.DTrans(10, 10)``, which KLayout reads as a rotation code and a mirror flag, so the core stood rotated by 180° and no label met its metal (a trial of the top level outside the repository). Every placement now passes a ``pya.DVector``, in the shared helper too.

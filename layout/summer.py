@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -20,53 +21,157 @@ def stack(bottom, upper, x, y, columns=1, rows=1):
 
 
 def narrow(kind, w, l, x, y, drain, gate, source, least=2.0):
-    # a finger this short leaves no room for the straps of mos, so source and drain rise on metal2
+    # the gate bar of mos holds no contact on a short gate and its straps need a wide finger, so here
+    # the gate takes a poly pad wide enough for its contact, and source and drain rise on metal2
     # to pins above the device, the source pin reaching left and the drain pin right
     cell = place(kind, mos_params(w, l, 1), x, y)
     strips = sorted({(box.left, box.right) for box in boxes(cell, "Metal1", x, y)})
     poly = boxes(cell, "GatPoly", x, y)[0]
     middle = poly.center().x
-    draw("GatPoly", poly.left, y - 0.7, poly.right, poly.bottom)
+    pad = (min(poly.left, middle - 0.2), max(poly.right, middle + 0.2))
+    draw("GatPoly", pad[0], y - 0.7, pad[1], poly.bottom)
     draw("Cont", middle - 0.08, y - 0.62, middle + 0.08, y - 0.46)
-    draw("Metal1", poly.left, y - 0.67, poly.right, y - 0.41)
+    draw("Metal1", pad[0], y - 0.67, pad[1], y - 0.41)
     via("Metal1", "Metal2", middle, y - 0.54)
-    pin(gate, poly.left, y - 0.74, poly.right, y - 0.34, least)
-    for (left, right), name, level, side in ((strips[0], source, y + w + 0.5, -1), (strips[-1], drain, y + w + 1.3, 1)):
+    pin(gate, pad[0], y - 0.74, pad[1], y - 0.34, least)
+    top = y + max(w, 0.3)
+    extent = cell.dbbox().moved(x, y)
+    for (left, right), name, level, side in ((strips[0], source, top + 0.5, -1), (strips[-1], drain, top + 1.3, 1)):
         centre = (left + right) / 2
+        # the strips of a 0.15 um finger are too small for the metal1 area rule, so each via gets a pad
+        draw("Metal1", centre - 0.145, y + w / 2 - 0.2, centre + 0.145, y + w / 2 + 0.2)
         via("Metal1", "Metal2", centre, y + w / 2)
         draw("Metal2", centre - 0.15, y + w / 2, centre + 0.15, level + 0.2)
         low, high = sorted((centre - 0.15 * side, centre + least * side))
         sheet.pins.setdefault(name, []).append(pya.DBox(low, level - 0.2, high, level + 0.2))
         draw("Metal2", low, level - 0.2, high, level + 0.2)
-    return cell.dbbox().moved(x, y)
+        extent += pya.DBox(low, level - 0.2, high, level + 0.2)
+    return extent
 
 
 # Miller capacitor at the bottom, so that every trunk above it has a clear way up on metal5
 cap_w, cap_l = size(summer, "xmiller")[:2]
-rz_w, rz_l = size(summer, "xnull")[:2]
 plate = 0.6
 gap = 1.0
+# width kept free right of the well for single-finger switches
+room = 10.0
 
-# sinks: two half units a sink in two rows, dummies at the ends, vss spines at the sides
-sinks = {name: size(summer, name, 2) for name in ("xsink_1", "xsink_2")}
-sink_finger = max(w / ng for w, l, ng in sinks.values())
-sink_length = max(l for w, l, ng in sinks.values())
-piece_width = max(width("nmos", *piece) for piece in sinks.values())
+# lift units and Rz in one column left of the capacitor, Rz beside it
+# the column ends under the cascode row, where the lift meets the replica
+ends = {"xlift_1": ("nlift1", "vdd"), "xlift_2": ("nlift1", "nlift"), "xnull": ("comp", "sb")}
+bodies = {name: size(summer, name)[:2] for name in ends}
+resistor_pitch = max(w for w, l in bodies.values()) + 1.4
+resistor_y = plate + 2.0
+resistor_x = {name: resistor_pitch * (n + 0.5) for n, name in enumerate(ends)}
+for name, (bottom, upper) in ends.items():
+    resistor(resistor_x[name], resistor_y, *bodies[name], bottom, upper)
+resistor_top = resistor_y + max(l for w, l in bodies.values()) + 0.28
+lift_x = (resistor_x["xlift_1"], resistor_x["xlift_2"])
+draw("Metal2", lift_x[0] - 0.4, resistor_y - 0.48, lift_x[1] + 0.4, resistor_y - 0.08)
+del sheet.pins["nlift1"]
+rz_x = resistor_x["xnull"]
+comp_y = resistor_y - 0.28
+
+# mirror and output device, common centroid: a b d over d b a, dummies at the row ends
+# every source, dummy and the pull-up source join vdd on metal2 through two spines, so only the top tap takes drops
+group = {name: size(summer, name) for name in ("xmirror_a1", "xmirror_a2", "xmirror_b1", "xmirror_b2",
+                                               "xdrive_1", "xdrive_2")}
+terminals = {"a": ("na", "sa"), "b": ("nb", "sa"), "d": ("out", "sb")}
+finger = max(w / ng for w, l, ng in group.values())
+length = max(l for w, l, ng in group.values())
+band = min(0.8, (finger - 1.0) / 2)
+unit_width = max(width("pmos", *unit) for unit in group.values())
+p_end_width = width("pmos", finger, length, 1)
+p_left = rz_x + resistor_pitch / 2 + gap
+p_spines = (p_left + 0.5, p_left + 1.5)
+# a pmos cell reaches 0.31 um beyond its origin on the left, so 1.31 leaves a 1 um gap to the spine
+p_columns = [p_spines[1] + 1.31]
+for step in (p_end_width, unit_width, unit_width, unit_width):
+    p_columns.append(p_columns[-1] + step + gap)
+p_spines += (p_columns[-1] + p_end_width + 0.69, p_columns[-1] + p_end_width + 1.69)
+# the well starts above the capacitor, and its replica part above the rppd column
+taps = [max(cap_l + 2 * plate + 1.2, resistor_top + 2.1 - 2 * finger - 5.5)]
+p_rows = [taps[0] + 2.5, taps[0] + finger + 4.5]
+taps.append(taps[0] + 2 * finger + 5.5)
+for y, order in zip(p_rows, (("xmirror_a1", "xmirror_b1", "xdrive_1"), ("xdrive_2", "xmirror_b2", "xmirror_a2"))):
+    for x, spine in ((p_columns[0], p_spines[0]), (p_columns[4], p_spines[3])):
+        mos("pmos", finger, length, 1, x, y, "vdd", "vdd", "vdd")
+        draw("Metal2", min(spine, x + 1.0), y - 0.74, max(spine, x + 1.0), y - 0.34)
+        draw("Metal2", min(spine, x + 2.0), y + finger - 0.3 - band, max(spine, x + 2.0), y + finger - 0.3)
+    for x, name in zip(p_columns[1:4], order):
+        drain, gate = terminals[name[-2] if name.startswith("xmirror") else "d"]
+        mos("pmos", *group[name], x, y, drain, gate, "vdd", least=4.0)
+    draw("Metal2", p_spines[0], y + 0.3, p_spines[3], y + 0.3 + band)
+
+# cascodes in a row of their own above the group, each in two halves mirrored about its centre: D b a a b D
+# the b halves stand outside, so that na and nb reach as far as each other
+cascodes = {"a": size(summer, "xcasc_a", 2), "b": size(summer, "xcasc_b", 2)}
+if cascodes["a"] != cascodes["b"]:
+    raise RuntimeError("xcasc_a and xcasc_b differ in size")
+cascode = cascodes["a"]
+cascode_finger = cascode[0] / cascode[2]
+cascode_width = width("pmos", *cascode)
+cascode_y = taps[1] + 2.5
+span = p_columns[4] + p_end_width - p_columns[0]
+pitch = round((span - cascode_width) / 5, 2)
+cascode_terminals = {"a": ("sa", "vbcp", "na"), "b": ("sb", "vbcp", "nb")}
+for n, half in enumerate([None, "b", "a", "a", "b", None]):
+    x = p_columns[0] + n * pitch
+    if half is None:
+        mos("pmos", cascode_finger, cascode[1], 1, x, cascode_y, "vdd", "vdd", "vdd")
+        spine = p_spines[0] if n == 0 else p_spines[3]
+        for low, high in ((-0.74, -0.34), (0.3, 0.3 + band), (cascode_finger - 0.3 - band, cascode_finger - 0.3)):
+            draw("Metal2", min(spine, x + 0.6), cascode_y + low, max(spine, x + 0.6), cascode_y + high)
+    else:
+        mos("pmos", *cascode, x, cascode_y, *cascode_terminals[half], least=4.0)
+taps.append(cascode_y + cascode_finger + 1.0)
+
+# replica in the cascodes' well and orientation, over the top of the rppd column
+replica = size(summer, "xreplica")
+replica_x = p_spines[0] - 2.8
+mos("pmos", *replica, replica_x, cascode_y, "vbcp", "vbcp", "nlift")
+well_left = min(replica_x - 1.5, lift_x[0] - 1.0)
+# the lift's vdd end rises on metal2 to the tap above it
+draw("Metal2", lift_x[0] - 0.2, resistor_top - 0.2, lift_x[0] + 0.2, taps[1] + 0.7)
+
+# pull-up on sb beyond the right spine, its source pin on the spine
+pullup = narrow("pmos", *size(summer, "xoff")[:2], p_spines[3] + 1.0, p_rows[0] + 4.0, "sb", "en", "vdd")
+p_right = pullup.right + 2.5
+tap("ntap1", "vdd", p_left + 0.4, p_right - 0.4, taps[0])
+for y in taps[1:]:
+    tap("ntap1", "vdd", well_left + 0.4, p_right - 0.4, y)
+draw("NWell", p_left, taps[0] - 0.3, p_right, taps[-1] + 1.3)
+draw("NWell", well_left, taps[1] - 0.3, p_left, taps[-1] + 1.3)
+draw("Metal2", p_spines[0], taps[0] + 0.3, p_spines[1], taps[-1] + 0.7)
+draw("Metal2", p_spines[2], taps[0] + 0.3, p_spines[3], taps[-1] + 0.7)
+
+# sinks and the cascode bias sink, n half units in two rows over the well: D s1 s2 C D over D s2 s1 D D
+# the sinks keep their common centre, and C sees the same neighbours as they do
+pieces = {name: size(summer, name, 2) for name in ("xsink_1", "xsink_2")}
+pieces["xcasbias"] = size(summer, "xcasbias")
+sink_finger = max(w / ng for w, l, ng in pieces.values())
+sink_length = max(l for w, l, ng in pieces.values())
+piece_width = max(width("nmos", *piece) for piece in pieces.values())
 end_width = width("nmos", sink_finger, sink_length, 1)
 spines = (0.5, 1.5)
 columns = [spines[1] + 1.0]
-for step in (end_width, piece_width, piece_width):
+for step in (end_width, piece_width, piece_width, piece_width):
     columns.append(columns[-1] + step + gap)
 spines += (columns[-1] + end_width + 1.0, columns[-1] + end_width + 2.0)
 to_left, to_right = (spines[0], spines[0]), (spines[3], spines[3])
+n_terminals = {"xsink_1": ("out", "vbn", "nsink"), "xsink_2": ("out", "vbn", "nsink"),
+               "xcasbias": ("vbcp", "vbn", "vss")}
 
-ties = [cap_l + 2 * plate + 1.2]
+ties = [taps[-1] + 3.0]
 sink_rows = [ties[0] + 2.4, ties[0] + 2.4 + sink_finger + 1.6]
-for y, order in zip(sink_rows, (("xsink_1", "xsink_2"), ("xsink_2", "xsink_1"))):
+for y, order in zip(sink_rows, (("xsink_1", "xsink_2", "xcasbias"), ("xsink_2", "xsink_1", None))):
     mos("nmos", sink_finger, sink_length, 1, columns[0], y, "vss", "vss", "vss", reach=to_left)
-    mos("nmos", sink_finger, sink_length, 1, columns[3], y, "vss", "vss", "vss", reach=to_right)
-    for x, name in zip(columns[1:3], order):
-        mos("nmos", *sinks[name], x, y, "out", "vbn", "nsink")
+    mos("nmos", sink_finger, sink_length, 1, columns[4], y, "vss", "vss", "vss", reach=to_right)
+    for x, name in zip(columns[1:4], order):
+        if name is None:
+            mos("nmos", *pieces["xsink_1"], x, y, "vss", "vss", "vss", reach=to_right)
+        else:
+            mos("nmos", *pieces[name], x, y, *n_terminals[name], reach=to_right)
 ties.append(sink_rows[-1] + sink_finger + 0.9)
 
 # power-down switch beyond the right spine
@@ -84,94 +189,64 @@ for y in ties:
 draw("Metal2", spines[0], ties[0] + 0.3, spines[1], ties[-1] + 0.7)
 draw("Metal2", spines[2], ties[0] + 0.3, spines[3], ties[-1] + 0.7)
 
-# mirror and output device, common centroid: a b d over d b a, dummies at the row ends
-# every source, dummy and the pull-up source join vdd on metal2 through two spines, so only the top tap takes drops
-group = {name: size(summer, name) for name in ("xmirror_a1", "xmirror_a2", "xmirror_b1", "xmirror_b2",
-                                               "xdrive_1", "xdrive_2")}
-terminals = {"a": ("sa", "sa"), "b": ("sb", "sa"), "d": ("out", "sb")}
-finger = max(w / ng for w, l, ng in group.values())
-length = max(l for w, l, ng in group.values())
-band = min(0.8, (finger - 1.0) / 2)
-unit_width = max(width("pmos", *unit) for unit in group.values())
-p_end_width = width("pmos", finger, length, 1)
-array_width = 2 * p_end_width + 3 * unit_width + 4 * gap
-p_left = (columns[0] + spines[2]) / 2 - array_width / 2 - 2.5
-p_spines = (p_left + 0.5, p_left + 1.5)
-# a pmos cell reaches 0.31 um beyond its origin on the left, so 1.31 leaves a 1 um gap to the spine
-p_columns = [p_spines[1] + 1.31]
-for step in (p_end_width, unit_width, unit_width, unit_width):
-    p_columns.append(p_columns[-1] + step + gap)
-p_spines += (p_columns[-1] + p_end_width + 0.69, p_columns[-1] + p_end_width + 1.69)
-taps = [ties[-1] + 3.0]
-p_rows = [taps[0] + 2.5, taps[0] + finger + 4.5]
-taps.append(taps[0] + 2 * finger + 5.5)
-for y, order in zip(p_rows, (("xmirror_a1", "xmirror_b1", "xdrive_1"), ("xdrive_2", "xmirror_b2", "xmirror_a2"))):
-    for x, spine in ((p_columns[0], p_spines[0]), (p_columns[4], p_spines[3])):
-        mos("pmos", finger, length, 1, x, y, "vdd", "vdd", "vdd")
-        draw("Metal2", min(spine, x + 1.0), y - 0.74, max(spine, x + 1.0), y - 0.34)
-        draw("Metal2", min(spine, x + 2.0), y + finger - 0.3 - band, max(spine, x + 2.0), y + finger - 0.3)
-    for x, name in zip(p_columns[1:4], order):
-        drain, gate = terminals[name[-2] if name.startswith("xmirror") else "d"]
-        mos("pmos", *group[name], x, y, drain, gate, "vdd")
-    draw("Metal2", p_spines[0], y + 0.3, p_spines[3], y + 0.3 + band)
-
-# pull-up on sb beyond the right spine, its source pin on the spine
-pullup = narrow("pmos", *size(summer, "xoff")[:2], p_spines[3] + 1.0, p_rows[0] + 4.0, "sb", "en", "vdd")
-p_right = pullup.right + 2.5
-for y in taps:
-    tap("ntap1", "vdd", p_left + 0.4, p_right - 0.4, y)
-draw("NWell", p_left, taps[0] - 0.3, p_right, taps[-1] + 1.3)
-draw("Metal2", p_spines[0], taps[0] + 0.3, p_spines[1], taps[-1] + 0.7)
-draw("Metal2", p_spines[2], taps[0] + 0.3, p_spines[3], taps[-1] + 0.7)
-# the spines already join the sources, dummies and both taps, so vdd and vss drop only at the ends of one tap each,
-# which also gives their trunks the length that the level above needs
-sheet.pins["vdd"] = [pya.DBox(p_left + 0.6, taps[-1] + 0.3, p_left + 3.0, taps[-1] + 0.7),
-                     pya.DBox(p_right - 3.0, taps[-1] + 0.3, p_right - 0.6, taps[-1] + 0.7)]
-sheet.pins["vss"] = [pya.DBox(0.2, ties[-1] + 0.3, 2.6, ties[-1] + 0.7),
-                     pya.DBox(n_right - 2.6, ties[-1] + 0.3, n_right - 0.2, ties[-1] + 0.7)]
-
-# Rz up the right side, its comp end beside the capacitor and its sb end beside the mirror
-rz_x = TRACK * round((max(n_right, p_right) + 1.2) / TRACK)
-rz_y = plate + 2.0
-resistor(rz_x, rz_y, rz_w, rz_l, "comp", "sb")
-comp_y = rz_y - 0.28
-
-# capacitor: bottom plate (metal5) on out, top plate (topmetal1) led out to a topvia1 over the rz end
-cap_x = rz_x - 1.4 - plate - cap_w
+# capacitor under the transistors, flush with the right edge
+# bottom plate (metal5) on out, top plate (topmetal1) led out to a topvia1 over the rz end
+block_right = max(p_left + cap_w + 2 * plate, p_right + room, n_right)
+cap_x = block_right - plate - cap_w
 place("cmim", {"w": f"{cap_w:g}u", "l": f"{cap_l:g}u"}, cap_x, plate)
 place("via_stack", {"b_layer": "Metal2", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2,
                     "vt1_columns": 1, "vt1_rows": 1}, rz_x, comp_y)
 sheet.top.shapes(sheet.layout.layer(*TOP_METAL)).insert(
-    pya.DBox(cap_x + cap_w - 2.0, comp_y - 0.9, rz_x + 0.9, comp_y + 0.9))
+    pya.DBox(rz_x - 0.9, comp_y - 0.9, cap_x + 2.0, comp_y + 0.9))
 label("Metal4", "comp", rz_x, comp_y)
-cap_box = pya.DBox(cap_x - plate, 0.0, rz_x + 0.9, cap_l + 2 * plate)
+cap_box = pya.DBox(rz_x - 0.9, 0.0, cap_x + cap_w + plate, cap_l + 2 * plate)
 
-# out reaches the bottom plate through stacks beside its drop, clear of the drop's via2
+# out reaches the bottom plate through stacks left of its drop, clear of the drop's via2
+# the drop rises at the right edge, clear of the transistors
 out_y = cap_l + plate - 1.0
-middle = TRACK * round((cap_x + cap_w / 2) / TRACK)
-draw("Metal2", middle - 6.0, out_y - 0.4, middle + 6.0, out_y + 0.4)
-pin("out", middle - 2.0, out_y - 0.4, middle + 2.0, out_y + 0.4)
-for x in (middle - 4.8, middle - 3.6, middle + 3.6, middle + 4.8):
+middle = TRACK * math.floor((cap_x + cap_w - 0.8) / TRACK)
+draw("Metal2", middle - 6.6, out_y - 0.4, middle + 0.6, out_y + 0.4)
+pin("out", middle - 0.4, out_y - 0.4, middle + 0.4, out_y + 0.4)
+for x in (middle - 6.0, middle - 4.8, middle - 3.6):
     stack("Metal2", "Metal5", x, out_y, 2, 2)
 
+# the spines already join the sources, dummies and every tap, so vdd and vss drop only at the ends of one tap each,
+# which also gives their trunks the length that the level above needs
+sheet.pins["vdd"] = [pya.DBox(well_left + 0.6, taps[-1] + 0.3, well_left + 3.0, taps[-1] + 0.7),
+                     pya.DBox(p_right - 3.0, taps[-1] + 0.3, p_right - 0.6, taps[-1] + 0.7)]
+sheet.pins["vss"] = [pya.DBox(0.2, ties[-1] + 0.3, 2.6, ties[-1] + 0.7),
+                     pya.DBox(n_right - 2.6, ties[-1] + 0.3, n_right - 0.2, ties[-1] + 0.7)]
+
 # trunks, narrow pins first
-for name, y in [("en", ties[-1] + 1.0), ("vbn", ties[0] + 0.4), ("nsink", sink_rows[0] + sink_finger + 0.4),
-                ("out", ties[0] + 0.4), ("sa", p_rows[0] + finger + 0.4), ("sb", p_rows[1] + finger - 4.0),
-                ("vss", ties[-1] + 0.5), ("vdd", taps[1] + 0.5)]:
+# na and nb run on neighbouring tracks between the group and the cascodes, so both stay short
+# the vdd trunk lies a track off its pins, because a bare via stack leaves metal3 below its minimum area
+trunks = [("en", ties[0] - 1.2), ("nlift", resistor_top + 0.8), ("vbcp", cascode_y - 1.2),
+          ("na", taps[1] - 0.4), ("nb", taps[1] + 0.4), ("vbn", ties[0] + 0.4),
+          ("nsink", sink_rows[0] + sink_finger + 0.4), ("out", sink_rows[1] + sink_finger + 0.4),
+          ("sa", p_rows[0] + finger + 0.4), ("sb", p_rows[1] + finger - 4.0),
+          ("vss", ties[-1] + 0.5), ("vdd", taps[-1] + 1.3)]
+# comp reaches the capacitor on topmetal1 and takes no trunk
+unwired = set(sheet.pins) - {name for name, y in trunks} - {"comp"}
+if unwired:
+    raise RuntimeError(f"nets with no trunk: {sorted(unwired)}")
+for name, y in trunks:
     wire(name, y)
 
 # every port trunk needs 2 um of metal4 clear of metal5 for the via4 of the level above
 metal = pya.Region(sheet.top.begin_shapes_rec(sheet.layout.layer(*LAYERS["Metal4"]))).merged()
+upper = pya.Region(sheet.top.begin_shapes_rec(sheet.layout.layer(*LAYERS["Metal5"]))).merged()
 texts = sheet.top.shapes(sheet.layout.layer(*LAYERS["Metal4.text"]))
 for name in PORTS:
     found = [shape.text for shape in texts.each() if shape.text.string == name]
     if not found:
         raise RuntimeError(f"port {name} has no trunk")
     point = pya.Point(found[0].x, found[0].y)
-    trunk = next((polygon.bbox() for polygon in metal.each() if polygon.bbox().contains(point)), pya.Box())
-    if trunk.width() < 2000 or trunk.to_dtype(sheet.layout.dbu).overlaps(cap_box):
-        raise RuntimeError(f"port {name} trunk {trunk} is too short or lies under metal5")
-    print(f"{name} trunk {trunk.to_dtype(sheet.layout.dbu)}")
+    trunk = next((polygon for polygon in metal.each() if polygon.bbox().contains(point)), None)
+    clear = (pya.Region(trunk) - upper).merged() if trunk else pya.Region()
+    longest = max((piece.bbox().width() for piece in clear.each()), default=0) * sheet.layout.dbu
+    if longest < 2.0 or trunk.bbox().to_dtype(sheet.layout.dbu).overlaps(cap_box):
+        raise RuntimeError(f"port {name} trunk has {longest:.2f} um clear of metal5 or lies over the capacitor")
+    print(f"{name} trunk {trunk.bbox().to_dtype(sheet.layout.dbu)}")
 print(f"cmim box {cap_box}")
 
 sheet.write("build/gds/summer.gds")

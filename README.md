@@ -20,7 +20,7 @@ bulsia is an indirect-current-feedback instrumentation amplifier for IHP SG13G2 
 | vss | supply | ground and substrate |
 | en | input | high enables; low powers down, and out rests at vref through the divider |
 | inp, inn | input | differential input, 0.3 to 0.45 V common mode, ±15 mV |
-| vref | input | 0.3 V reference from a source of 100 Ω or less; it takes up to 0.75 µA from the divider |
+| vref | input | 0.3 V reference from a source of 100 Ω or less; it sinks or sources up to 2.25 µA through the divider, and a 100 Ω source raises the gain by 0.15 % |
 | out | output | v(vref) + 10·(v(inp) − v(inn)), 0.15 to 0.45 V into 2 pF |
 
 ## Results
@@ -50,7 +50,7 @@ Every figure below comes from the three blocks extracted (Magic's netlists of gm
 | input noise, 10 Hz to 1 MHz (stretch) | 65.5 µVrms | 69.7 µVrms (sf_hot) | ≤ 40 µVrms, missed |
 | real-number model gain against the transistors (model and extracted) | −0.038 % | +0.043 % (fast_hot) | ±0.5 % |
 
-The drawn blocks are signed off one at a time as well, each with the rest of the amplifier from its schematics: gm_core (`signoff/gm_core.toml`, 153.4 by 156.4 µm, 23,989 µm²) holds its gain row at every corner and catches its planted layout fault, summer (`signoff/summer.toml`, 41.0 by 86.7 µm, 3,557 µm²) holds the ICF margin row, and bias (`signoff/bias.toml`, 67.6 by 82.1 µm, 5,555 µm²) the start-up row. The whole amplifier (`signoff/bulsia_drawn.toml`, 155.4 by 264.7 µm, 41,127 µm², picture in doc/bulsia_layout.png) is one top cell with the seven pins labelled on Metal4 at its left edge. Each block and the whole have no DRC error in the kit's deck and match their schematics in LVS. Their LU.b and wide-metal spacing figures (worst tie distance 14.35 µm against 20 µm, no short space) come from `make rules`, because signoff does not take them as rows (see the pending list). The run of the whole amplifier also plants two circuit faults (a divider unit tied to the wrong net, and a Miller capacitor at a tenth of its area) and catches each at its row. The supply-ramp, crossing and 200-sample runs outside CI are recorded in doc/design_notes.rst.
+The drawn blocks are signed off one at a time as well, each with the rest of the amplifier from its schematics: gm_core (`signoff/gm_core.toml`, 153.4 by 156.4 µm, 23,989 µm²) holds its gain row at every corner and catches its planted layout fault, summer (`signoff/summer.toml`, 54.1 by 118.0 µm, 6,389 µm²) holds the ICF margin row, and bias (`signoff/bias.toml`, 67.6 by 82.1 µm, 5,555 µm²) the start-up row. The whole amplifier (`signoff/bulsia_drawn.toml`, 155.4 by 264.7 µm, 41,127 µm², picture in doc/bulsia_layout.png) is one top cell with the seven pins labelled on Metal4 at its left edge. Each block and the whole have no DRC error in the kit's deck and match their schematics in LVS. Their LU.b and wide-metal spacing figures (worst tie distance 14.35 µm against 20 µm, no short space) come from `make rules`, because signoff does not take them as rows (see the pending list). The run of the whole amplifier also plants two circuit faults (a divider unit tied to the wrong net, and a Miller capacitor at a twentieth of its area) and catches each at its row. The supply-ramp, crossing and 200-sample runs outside CI are recorded in doc/design_notes.rst.
 
 Every unmet figure and every part not built yet stands in [signoff/pending](signoff/pending), which CI prints. The design, its layout, its measurements and the design failures met so far are in doc/design_notes.rst, and the reviews in doc/design_review.rst.
 
