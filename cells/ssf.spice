@@ -11,8 +11,8 @@ xmdp xp inp vap vap sg13_lv_pmos w=180u l=1.5u ng=18 $ w/l 120, weak inversion, 
 xmsp xp vbn vss vss sg13_lv_nmos w=24u l=4u ng=6 $ three n half units, 1.5*ib through the driver halves the noise of md and ms
 xmfcp vap vbc mfp vss sg13_lv_nmos w=12u l=0.5u ng=2 $ cascode, holds mf vds at one n-unit vgs plus ib*r whatever va does
 xmlcp on vbc mlp vss sg13_lv_nmos w=12u l=0.5u ng=2 $ cascode, same vds on ml as on mf
-xmfp mfp xp vss vss sg13_lv_nmos w=48u l=6.6u ng=16 $ 317 um2 for the ml/mf copy, the gain sigma at slow_cold; w/l 6.8 keeps vgs low at sf 85 c
-xmlp mlp xp vss vss sg13_lv_nmos w=48u l=6.6u ng=16 $ same as mf, its copy sets the cell gm
+xmfp mfp xp vss vss sg13_lv_nmos w=45u l=6.6u ng=10 $ 297 um2 for the ml/mf copy, the gain sigma at slow_cold; w/l 6.8 keeps vgs low at sf 85 c
+xmlp mlp xp vss vss sg13_lv_nmos w=45u l=6.6u ng=10 $ same as mf, its copy sets the cell gm
 
 * inn half
 xmsu1n van vbp vdd vdd sg13_lv_pmos w=80u l=4u ng=8 $ p unit, two give 2*ib
@@ -22,8 +22,8 @@ xmdn xn inn van van sg13_lv_pmos w=180u l=1.5u ng=18 $ w/l 120, weak inversion, 
 xmsn xn vbn vss vss sg13_lv_nmos w=24u l=4u ng=6 $ three n half units, 1.5*ib through the driver halves the noise of md and ms
 xmfcn van vbc mfn vss sg13_lv_nmos w=12u l=0.5u ng=2 $ cascode, holds mf vds at one n-unit vgs plus ib*r whatever va does
 xmlcn op vbc mln vss sg13_lv_nmos w=12u l=0.5u ng=2 $ cascode, same vds on ml as on mf
-xmfn mfn xn vss vss sg13_lv_nmos w=48u l=6.6u ng=16 $ 317 um2 for the ml/mf copy, the gain sigma at slow_cold; w/l 6.8 keeps vgs low at sf 85 c
-xmln mln xn vss vss sg13_lv_nmos w=48u l=6.6u ng=16 $ same as mf, its copy sets the cell gm
+xmfn mfn xn vss vss sg13_lv_nmos w=45u l=6.6u ng=10 $ 297 um2 for the ml/mf copy, the gain sigma at slow_cold; w/l 6.8 keeps vgs low at sf 85 c
+xmln mln xn vss vss sg13_lv_nmos w=45u l=6.6u ng=10 $ same as mf, its copy sets the cell gm
 
 * degeneration, 5k
 xr1 vap van vss rppd w=2u l=155.2u $ 20k, twice the unit width for matching, four in parallel

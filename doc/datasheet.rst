@@ -332,8 +332,8 @@ The amplifier is delivered as one GDS cell, bulsia (``make gds`` writes build/gd
      - size
      - area
    * - gm_core (both SSF cells and the divider)
-     - 153.4 by 156.4 µm
-     - 23,989 µm²
+     - 163.4 by 193.0 µm
+     - 31,547 µm²
    * - summer
      - 54.1 by 118.0 µm
      - 6,389 µm²
@@ -413,7 +413,7 @@ Typical curves
 
 .. figure:: gm_core_layout.png
 
-   The drawn core (153.4 by 156.4 µm, 23,989 µm²), from ``make picture``: the copy array at the bottom left, drivers and N units above it, the P units on top, and the resistor array on the right.
+   The drawn core (163.4 by 193.0 µm, 31,547 µm²), from ``make picture``: the copy array at the bottom left, the cascodes, N units and drivers above it, the P units on top, and the resistor array on the right.
 
 Real-number model
 -----------------

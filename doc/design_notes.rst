@@ -282,7 +282,7 @@ gain_vv = gm_in/(gm_out·ratio)·T0/(1 + T0). The whole amplifier then runs the 
 
 On nominal devices the two cells cancel each other's offset and common-mode response to below 1 nV, so the model's offset_v and cm_vv are systematic figures only. The offset sigma and the CMRR under mismatch stay figures of the offset and cmrr rows, and the datasheet says how to set them in a parameter file of one's own.
 
-The planted divider fault (below) was run through the model bench on a patched copy (``signoff sim signoff/bulsia.toml model --corner tt``, extracted core of the copy): the divider ratio read 0.11111 and the model's gain 8.966 V/V against 8.970 V/V from the transistors (−0.049 %), so the slip reaches the model through its block simulation.
+The planted divider fault of the nine-unit divider (R1 of eight units) was run through the model bench on a patched copy (``signoff sim signoff/bulsia.toml model --corner tt``, extracted core of the copy): the divider ratio read 0.11111 and the model's gain 8.966 V/V against 8.970 V/V from the transistors (−0.049 %), so the slip reaches the model through its block simulation.
 
 Planted faults
 --------------
@@ -297,8 +297,8 @@ Planted faults
      - each driver's well tie placed without its via to the source strap
      - LVS
    * - tests/faults/divider_r1_bypass.patch
-     - the upper end of r1h on fb instead of n8, in the divider netlist and in the drawn core, so R1 has eight units
-     - function_typical: 8.969 V/V at tt
+     - the upper end of r1b on fb instead of n2, in the divider netlist and in the drawn core, so R1 has two units
+     - function_typical: 7.011 V/V at tt
    * - tests/faults/miller_cap_small.patch
      - the Miller capacitor drawn 10 by 10 µm instead of 44.7 by 44.7 µm (about 0.15 pF for 3 pF), in the schematic, from which layout/summer.py draws it
      - phase_margin: −61.8° at tt, −58.3° at slow_cold, −65.1° at fast_hot, −65.3° at sf_hot (schematic)
@@ -334,7 +334,7 @@ The closed-loop estimate is unusable. In phase, MD's gate capacitance couples th
 Drawn core
 ----------
 
-layout/gm_core.py reads the w, l and ng of every device from cells/ssf.spice and cells/divider.spice each time it runs, so a resize is drawn again by ``make layout`` alone. It places every device as SG13_dev PCells, draws gate bars, contacts and Metal2 straps on each, and joins every net with one Metal4 trunk fed by Metal3 drops. ``make layout`` writes build/gds/gm_core.gds (153.4 by 156.4 µm, 23,989 µm²), extracts it, and adds the n-well junctions (below). doc/gm_core_layout.png is drawn from the GDS by layout/picture.py. The transistors stand in a stack 93 µm wide: the follower and copy array at the bottom, the cascode row above it, the drivers and N units side by side, and the P units on top. The resistor array is placed beside the stack and centred on it.
+layout/gm_core.py reads the w, l and ng of every device from cells/ssf.spice and cells/divider.spice each time it runs, so a resize is drawn again by ``make layout`` alone. It places every device as SG13_dev PCells, draws gate bars, contacts and Metal2 straps on each, and joins every net with one Metal4 trunk fed by Metal3 drops. ``make layout`` writes build/gds/gm_core.gds (163.4 by 193.0 µm, 31,547 µm²), extracts it, and adds the n-well junctions (below). doc/gm_core_layout.png is drawn from the GDS by layout/picture.py. The transistors stand in a stack 93 µm wide: the follower and copy array at the bottom, then the cascode row, the N units, the drivers, and the P units on top. The resistor array is placed beside the stack and centred on it.
 
 .. list-table:: placement and matching (a and b are the p and n halves of xin, c and d those of xout)
    :header-rows: 1
@@ -343,18 +343,18 @@ layout/gm_core.py reads the w, l and ng of every device from cells/ssf.spice and
      - order
      - matched for
      - why
-   * - MSU, eight P units
-     - four rows of two in one n-well: b a, d c, c d, a b
+   * - MSU, two P units and a half unit a half
+     - six rows in one n-well, from the bottom: b a, d c, then the half units in two pieces each, D a b c d D and D d c b a D, then c d, a b
      - the bias current into each va
-     - all four halves share one centroid, so the p and n halves match for offset and xin and xout match for gain
+     - the full units of all four halves share one centroid, and the two pieces of each half unit cross about the same centre, so the p and n halves match for offset and xin and xout match for gain
    * - MD, two pieces a half
-     - two rows: a b c d over d c b a, each piece in its own n-well tied to its va
+     - two rows: a b c d over d c b a, each piece (nine fingers) in its own n-well tied to its va
      - offset of each cell (a with b, c with d)
      - the two pieces of a half lie on a diagonal and all four halves share the centre, so a linear gradient in either direction cancels
-   * - MS, two pieces a half
-     - two rows: a b c d over d c b a
+   * - MS, three N half units a half
+     - three rows of seven, from the bottom: D a D b c d D, D b d D c a D, D c d a D b D
      - IB of each half
-     - as for MD
+     - every half has one piece in each row, and its columns sum to the middle one, so all four share the block's centre
    * - MF and ML, two units a device (half the fingers each)
      - eight rows of two, from the bottom: MFa MFb, MFc MFd, MLb MLa, MLd MLc, then MLc MLd, MLa MLb, MFd MFc, MFb MFa, with a dummy row above and below each block of four, a one-finger dummy at both ends of every row, and tie strips below, between and above the blocks
      - the copy ratio of each half, which sets the gain
@@ -363,14 +363,14 @@ layout/gm_core.py reads the w, l and ng of every device from cells/ssf.spice and
      - one row above the array: dummy, MFC a, MLC a, MLC b, MFC b, MFC c, MLC c, MLC d, MFC d, dummy
      - the drain voltage of MF against ML
      - a cascode mismatch moves only the small drain-voltage term of the copy, so one row at one height is enough
-   * - rppd, 14 units and two dummies
-     - D R1a R1b R1c R1d Ro Ri R2 R1e Ri Ro R1f R1g R1h R1i D, one pitch for all, every unit centred on one line
+   * - rppd, 16 units and three dummies
+     - D Ri Ro Ri Ro R1a R2 Ro R2 D R1b Ri R1c R2 Ri Ro Ri Ro D, one pitch for all, every unit centred on one line
      - the R of each cell and the divider ratio
-     - Ri and Ro of both cells share the array's centre, and R1 (centroid 7.56) and R2 (slot 7) sit within half a pitch of it
+     - Ri, Ro, R1 and R2 each have their centroid on the middle slot, and the right half mirrors the left with Ri and Ro, R1 and R2 exchanged, so each pair also has equal second moments
 
-One R2 unit and nine R1 units cannot share a centroid exactly in one row, so R1 and R2 stand half a pitch apart. The cell resistors (2 by 155.2 µm) stand in the same row as the divider units (1 by 77.6 µm). Every dummy in the arrays and the source of every follower and copy is tied to vss through Metal2 straps that run out to two vertical spines at the array's sides, and the spines join the tie strips, so LVS drops the dummies.
+Three or five units cannot share the centre of a row of even length, so the rows of the N units and the resistor array each hold one dummy inside. The cell resistors (2 by 155.2 µm) stand in the same row as the divider units (1 by 77.6 µm). The end dummies take the size of the cell resistors beside them, and the middle dummy that of the divider units. Each half unit of MSU is drawn as two pieces of two fingers, so that it can cross, and LVS merges them with the full units in parallel. Every dummy in the follower and copy array and the source of every follower and copy is tied to vss through Metal2 straps that run out to two vertical spines at the array's sides, and the spines join the tie strips. The dummies of the N units and the P units reach the vss and vdd trunks. LVS drops every dummy.
 
-The P units share one n-well with three vdd tie strips, each driver piece has its own n-well tied to its own va, and vss tie strips run through the NMOS rows. Every port and the va, x, mf and ml nets of both cells are labelled on Metal4 text with their flat schematic names (xin_vap, xout_xn). The extracted netlist takes its names from the schematic once LVS matches, and the labels keep them where it does not. The va trunks are placed two tracks apart to reduce their coupling.
+The P units share one n-well with four vdd tie strips, each driver piece has its own n-well tied to its own va, and vss tie strips run through the NMOS rows. Every port and the va, x, mf and ml nets of both cells are labelled on Metal4 text with their flat schematic names (xin_vap, xout_xn). The extracted netlist takes its names from the schematic once LVS matches, and the labels keep them where it does not. The va trunks are placed two tracks apart to reduce their coupling.
 
 .. list-table:: extracted wiring capacitance (Magic, without the well junctions), ``signoff extract signoff/gm_core.toml gm_core``
    :header-rows: 1
@@ -379,23 +379,23 @@ The P units share one n-well with three vdd tie strips, each driver piece has it
      - total
      - to vdd and vss
    * - xin_vap, xin_van
-     - 60.0, 70.0 fF
-     - 17.2, 16.7 fF
+     - 127.8, 138.8 fF
+     - 22.4, 24.4 fF
    * - xout_vap, xout_van
-     - 68.5, 70.2 fF
-     - 14.4, 21.4 fF
+     - 136.2, 137.1 fF
+     - 17.6, 27.6 fF
    * - xin_xp, xin_xn
-     - 149.0, 148.8 fF
-     - 87.1, 84.7 fF
+     - 172.9, 176.4 fF
+     - 89.4, 90.8 fF
    * - xout_xp, xout_xn
-     - 148.7, 142.1 fF
-     - 84.5, 87.0 fF
+     - 169.3, 160.6 fF
+     - 89.3, 86.8 fF
 
-x now carries about 150 fF of wiring, mostly to vss along the gate bars and straps of its four copy units, which is small beside the gate capacitance of MF and ML at 198 µm² each. The follower margins on the extracted core are 77.3° (input) and 76.0° (output) at slow_cold, with the wells (``signoff run signoff/bulsia.toml``).
+Each va trunk reaches five resistor units, two driver pieces and four P-unit pieces, and carries about twice the wiring of the drawing with two units a cell. x carries 160 to 176 fF, mostly to vss along the gate bars and straps of its four copy units, which is small beside the gate capacitance of MF and ML at 198 µm² each. The follower margins on the extracted core, with the wells and with summer and bias from their schematics, are 67.1° (input) and 64.9° (output) at slow_cold, the worst corner, within 0.3° of the schematic's (``signoff sim`` of the ssf bench at the four corners).
 
-The kit's Magic deck extracts no n-well junction, so the netlist that is signed off is written by layout/wells.py from the drawn GDS and Magic's netlist (the ``extracted`` key of gm_core in both configurations). The script traces every n-well through its n+ tie, contacts, vias and metal to a labelled net and adds one capacitor from that net to vss. The capacitor takes the kit's junction data at zero bias (70.13 aF/µm² of area and 471.3 aF/µm of edge), which overstates the junction at the bias that va holds. A well that reaches no label, or a net that Magic's netlist does not hold, stops the build. Each driver piece measures 57.24 µm² with 32.02 µm of edge and holds 19.1 fF, two to each va, and the P-unit well on vdd holds 386 fF. On the first drawing (one well of 141 µm² a driver, 32.5 fF) the wells took the input follower margin from 56.2° to 54.6° at slow_cold and the output follower margin by 2.1 to 2.4°, and changed no gain figure.
+The kit's Magic deck extracts no n-well junction, so the netlist that is signed off is written by layout/wells.py from the drawn GDS and Magic's netlist (the ``extracted`` key of gm_core in both configurations). The script traces every n-well through its n+ tie, contacts, vias and metal to a labelled net and adds one capacitor from that net to vss. The capacitor takes the kit's junction data at zero bias (70.13 aF/µm² of area and 471.3 aF/µm of edge), which overstates the junction at the bias that va holds. A well that reaches no label, or a net that Magic's netlist does not hold, stops the build. Each driver piece measures 208.90 µm² with 60.58 µm of edge and holds 43.2 fF, two to each va, and the P-unit well on vdd holds 540 fF. On the first drawing (one well of 141 µm² a driver, 32.5 fF) the wells took the input follower margin from 56.2° to 54.6° at slow_cold and the output follower margin by 2.1 to 2.4°, and changed no gain figure.
 
-``signoff run signoff/gm_core.toml`` finds no DRC error in the kit's deck and an LVS match (43 devices and 28 nets on each side after merging), holds the gain row of the drawn core at the four corners (−0.60 to +0.12 %), and catches the planted layout fault (tests/faults/md_well_tie_open.patch, whose driver wells float, fails LVS). ``make rules`` measures LU.b and the wide-metal spacing rules with layout/rules.py: the worst distance from an N+ area to a substrate tie is 13.6 µm (limit 20 µm) and no wide-line space is short. signoff does not take those two figures as rows of gm_core.toml (see signoff/pending), so ``make rules`` (layout/rules.py --check) gates them in CI. Antenna and density rules are not run, extraction is capacitance only (signoff's default), and the ports lie on interior Metal4 trunks, which the top level reaches from Metal5 (Top level, below).
+``signoff run signoff/gm_core.toml`` finds no DRC error in the kit's deck and an LVS match (43 devices and 28 nets on each side after merging), holds the gain row of the drawn core at the four corners (+0.03 to +0.67 %), and catches the planted layout fault (tests/faults/md_well_tie_open.patch, whose driver wells float, fails LVS). ``make rules`` measures LU.b and the wide-metal spacing rules with layout/rules.py: the worst distance from an N+ area to a substrate tie is 13.6 µm (limit 20 µm) and no wide-line space is short. signoff does not take those two figures as rows of gm_core.toml (see signoff/pending), so ``make rules`` (layout/rules.py --check) gates them in CI. Antenna and density rules are not run, extraction is capacitance only (signoff's default), and the ports lie on interior Metal4 trunks, which the top level reaches from Metal5 (Top level, below).
 
 Magic extracts the poly body of each rppd unit as a floating node of its own, with about 12 fF to vss and below 1 fF to its neighbours, which signoff ties off through 1e15 Ω. The rppd units themselves keep their third terminal on vss, and the kit's rppd model carries the body capacitance there (its postsim switch, which would take that capacitance out, is left at 0), so the drawn body capacitance is not counted twice on the resistor ends.
 

@@ -128,8 +128,9 @@ def free_column(net, trunk, low, high, width):
     middle = trunk.center().x
     choices = [GRID * step for step in range(int((trunk.left + width / 2 + 0.2) / GRID) + 1,
                                              int((trunk.right - width / 2 - 0.2) / GRID) + 1)]
+    # a leg of the same net may share a column, but beside it the two leave a metal5 notch
     for x in sorted(choices, key=lambda value: abs(value - middle)):
-        if any(other != net and abs(x - column) < (width + other_width) / 2 + SPACE
+        if any((other != net or abs(x - column) > 1e-6) and abs(x - column) < (width + other_width) / 2 + SPACE
                and low < other_high + SPACE and high > other_low - SPACE
                for column, other_low, other_high, other, other_width in legs):
             continue

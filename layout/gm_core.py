@@ -88,60 +88,95 @@ for y in ties:
 draw("Metal2", spines[0], ties[0] + 0.3, spines[1], ties[-1] + 0.7)
 draw("Metal2", spines[2], ties[0] + 0.3, spines[3], ties[-1] + 0.7)
 
+# n units, three pieces a half in three rows, dummies at the row ends
+# Three pieces cannot share the centre of an even row, so each row also holds one dummy inside,
+# placed where the columns of every half sum to the middle one.
+sink_rows = ["-a-bcd-", "-bd-ca-", "-cda-b-"]
+sinks = {half: size(ssf, device("s", half), 3) for half in "abcd"}
+sink_piece = sinks["a"]
+sink_finger = sink_piece[0] / sink_piece[2]
+sink_pitch = max(width("nmos", *piece) for piece in sinks.values()) + 1.4
+sink_x = (array_width - len(sink_rows[0]) * sink_pitch + 1.4) / 2
+sink_y = ties[-1] + 2.4
+for row, order in enumerate(sink_rows):
+    y = sink_y + row * (sink_finger + 1.6)
+    for n, half in enumerate(order):
+        x = sink_x + n * sink_pitch
+        if half == "-":
+            mos("nmos", *sink_piece, x, y, "vss", "vss", "vss", least=sink_pitch - 2.0)
+        else:
+            mos("nmos", *sinks[half], x, y, net(half, "x"), "vbn", "vss", least=4.0)
+ties.append(sink_y + 2 * (sink_finger + 1.6) + sink_finger + 0.9)
+tap("ptap1", "vss", sink_x - 0.6, sink_x + len(sink_rows[0]) * sink_pitch - 0.8, ties[-1])
+
 # drivers, two pieces a half on diagonals, each piece in its own n-well
 drivers = {half: size(ssf, device("d", half), 2) for half in "abcd"}
 driver_finger = max(w / ng for w, l, ng in drivers.values())
-driver_pitch = max(width("pmos", *piece) for piece in drivers.values()) + 6.2
+driver_width = max(width("pmos", *piece) for piece in drivers.values())
+driver_pitch = driver_width + 6.2
+driver_x = (array_width - 3 * driver_pitch - driver_width - 2.2) / 2
 driver_y = ties[-1] + 3.0
 for row, order in enumerate(("abcd", "dcba")):
     y = driver_y + row * (driver_finger + 3.0)
     for n, half in enumerate(order):
-        mos("pmos", *drivers[half], 1.0 + n * driver_pitch, y, net(half, "x"), halves[half][2], net(half, "va"),
+        mos("pmos", *drivers[half], driver_x + n * driver_pitch, y, net(half, "x"), halves[half][2], net(half, "va"),
             well_tie=True, least=5.0)
 drivers_top = driver_y + 2 * driver_finger + 3.31
 
-# n units, two pieces a half, in the same order
-sinks = {half: size(ssf, device("s", half), 2) for half in "abcd"}
-sink_finger = max(w / ng for w, l, ng in sinks.values())
-sink_x = 1.0 + 4 * driver_pitch + 1.0
-sink_pitch = max(width("nmos", *piece) for piece in sinks.values()) + 1.4
-sink_y = ties[-1] + 2.4
-for row, order in enumerate(("abcd", "dcba")):
-    y = sink_y + row * (sink_finger + 1.6)
-    for n, half in enumerate(order):
-        mos("nmos", *sinks[half], sink_x + n * sink_pitch, y, net(half, "x"), "vbn", "vss", least=4.0)
-tap("ptap1", "vss", sink_x - 0.6, sink_x + 4 * sink_pitch, sink_y + 2 * sink_finger + 2.5)
-
-# p units, common centroid over two columns and four rows, one well
-p_units = {(half, n): size(ssf, f"xmsu{n}{halves[half][1]}") for half in "abcd" for n in (1, 2)}
-source_finger = max(w / ng for w, l, ng in p_units.values())
-source_pitch = max(width("pmos", *unit) for unit in p_units.values()) + 0.44
+# p units in one well, full units crossed over four rows of two
+# Each half unit is split in two, and its pieces cross in the two middle rows with a dummy at each end,
+# so that the half units share the centre of the full units.
+full_rows = {0: "ba", 1: "dc", 4: "cd", 5: "ab"}
+split_rows = {2: "-abcd-", 3: "-dcba-"}
+full = {(half, n): size(ssf, f"xmsu{n}{halves[half][1]}") for half in "abcd" for n in (1, 2)}
+split = {half: size(ssf, f"xmsu3{halves[half][1]}", 2) for half in "abcd"}
+split_piece = split["a"]
+source_finger = max(w / ng for w, l, ng in list(full.values()) + list(split.values()))
+full_pitch = max(width("pmos", *unit) for unit in full.values()) + 0.44
+split_pitch = max(width("pmos", *piece) for piece in split.values()) + 0.44
+source_x = (array_width - 2 * full_pitch + 0.44) / 2
+split_x = source_x + full_pitch - 3 * split_pitch
 base = drivers_top + 2.5
-taps = [base, base + 2 * source_finger + 5.5, base + 4 * source_finger + 11.0]
-places = [taps[0] + 2.5, taps[0] + source_finger + 4.5, taps[1] + 2.5, taps[1] + source_finger + 4.5]
-for y, order in zip(places, ("ba", "dc", "cd", "ab")):
+taps = [base + n * (2 * source_finger + 5.5) for n in range(4)]
+places = [taps[row // 2] + (2.5 if row % 2 == 0 else source_finger + 4.5) for row in range(6)]
+for row, order in full_rows.items():
     for n, half in enumerate(order):
-        unit = p_units[(half, 1 if y < taps[1] else 2)]
-        mos("pmos", *unit, n * source_pitch, y, net(half, "va"), "vbp", "vdd")
+        mos("pmos", *full[(half, 1 if row < 2 else 2)], source_x + n * full_pitch, places[row], net(half, "va"), "vbp",
+            "vdd")
+for row, order in split_rows.items():
+    for n, half in enumerate(order):
+        x = split_x + n * split_pitch
+        if half == "-":
+            mos("pmos", *split_piece, x, places[row], "vdd", "vdd", "vdd")
+        else:
+            mos("pmos", *split[half], x, places[row], net(half, "va"), "vbp", "vdd", least=4.0)
 for y in taps:
-    tap("ntap1", "vdd", 0.4, 2 * source_pitch - 1.4, y)
-draw("NWell", -0.4, taps[0] - 0.3, 2 * source_pitch - 0.6, taps[-1] + 1.3)
+    tap("ntap1", "vdd", source_x + 0.4, source_x + 2 * full_pitch - 1.4, y)
+draw("NWell", source_x - 0.4, taps[0] - 0.3, source_x + 2 * full_pitch - 0.6, taps[-1] + 1.3)
 stack_top = taps[-1] + 1.3
 
-# resistor array, common centroid, dummies at the ends
-ends = {"r1a": ("xdiv_n1", "out"), "r1b": ("xdiv_n1", "xdiv_n2"), "r1c": ("xdiv_n3", "xdiv_n2"),
-        "r1d": ("xdiv_n3", "xdiv_n4"), "r1e": ("xdiv_n5", "xdiv_n4"), "r1f": ("xdiv_n5", "xdiv_n6"),
-        "r1g": ("xdiv_n7", "xdiv_n6"), "r1h": ("xdiv_n7", "xdiv_n8"), "r1i": ("fb", "xdiv_n8"),
-        "r2": ("fb", "vref"), "ri": (net("b", "va"), net("a", "va")), "ro": (net("d", "va"), net("c", "va")),
-        "dummy": ("vss", "vss")}
-order = ["dummy", "r1a", "r1b", "r1c", "r1d", "ro", "ri", "r2", "r1e", "ri", "ro", "r1f", "r1g", "r1h", "r1i", "dummy"]
-bodies = {name: size(divider, "x" + name)[:2] for name in ends if name.startswith("r1") or name == "r2"}
-bodies["ri"] = bodies["ro"] = size(ssf, "xr1")[:2]
-if size(ssf, "xr2")[:2] != bodies["ri"]:
-    raise RuntimeError("xr1 and xr2 of ssf differ in size")
-bodies["dummy"] = bodies["r1a"]
+# resistor array, common centroid, dummies at the ends and in the middle
+# Groups of five and three share the centre only in an odd row, so the middle slot holds a dummy.
+# The right half mirrors the left with ri and ro, r1 and r2 swapped.
+ends = {"r1a": ("xdiv_n1", "out"), "r1b": ("xdiv_n1", "xdiv_n2"), "r1c": ("fb", "xdiv_n2"),
+        "r2a": ("fb", "vref"), "r2b": ("fb", "vref"), "r2c": ("fb", "vref"),
+        "ri": (net("b", "va"), net("a", "va")), "ro": (net("d", "va"), net("c", "va")),
+        "end_dummy": ("vss", "vss"), "middle_dummy": ("vss", "vss")}
+order = ["end_dummy", "ri", "ro", "ri", "ro", "r1a", "r2a", "ro", "r2b", "middle_dummy",
+         "r1b", "ri", "r1c", "r2c", "ri", "ro", "ri", "ro", "end_dummy"]
+bodies = {name: size(divider, "x" + name)[:2] for name in ends if name.startswith(("r1", "r2"))}
+if {"x" + name for name in bodies} != set(divider):
+    raise RuntimeError("the divider's units are not those of the drawn array")
+cell_units = [name for name in ssf if name.startswith("xr")]
+if len(cell_units) != order.count("ri"):
+    raise RuntimeError(f"ssf has {len(cell_units)} resistor units, the array draws {order.count('ri')}")
+cell_resistors = {size(ssf, name)[:2] for name in cell_units}
+if len(cell_resistors) != 1:
+    raise RuntimeError("the resistor units of ssf differ in size")
+bodies["ri"] = bodies["ro"] = bodies["end_dummy"] = cell_resistors.pop()
+bodies["middle_dummy"] = bodies["r1a"]
 resistor_pitch = max(w for w, l in bodies.values()) + 1.4
-resistor_x = max(array_width, sink_x + 4 * sink_pitch, 2 * source_pitch) + 8.0
+resistor_x = sheet.top.dbbox().right + 8.0
 centre = stack_top / 2
 for n, name in enumerate(order):
     w, l = bodies[name]
@@ -167,8 +202,8 @@ for half in "abcd":
 wire("vbn", sink_y - 1.6)
 wire("vbp", places[1] + source_finger + 0.8)
 wire("out", divider_high + 1.6)
-for n in range(1, 9):
-    wire(f"xdiv_n{n}", divider_high + 1.6 if n % 2 == 0 else divider_low - 2.4)
+wire("xdiv_n1", divider_low - 2.4)
+wire("xdiv_n2", divider_high + 1.6)
 wire("vss", ties[2] + 0.4)
 wire("vdd", taps[1] + 0.4)
 
