@@ -8,9 +8,11 @@ ren en_src en 1k
 xdut vdd 0 en inp inn vref out bulsia
 cload out 0 2p
 
+* dc end points: one sweep of the difference, so that only its first point solves from scratch
 vcm cm 0 {vicm}
-vp inp_src cm pwl(0 -7.5m 10u -7.5m 10.1u 7.5m 20u 7.5m)
-vn inn_src cm pwl(0 7.5m 10u 7.5m 10.1u -7.5m 20u -7.5m)
+vdiff diff 0 dc 0
+epos inp_src cm diff 0 0.5
+eneg inn_src cm diff 0 -0.5
 rp inp_src inp 1k
 rn inn_src inn 1k
 vref vref_src 0 0.3
@@ -22,12 +24,12 @@ rref vref_src vref 100
 
 .control
 save out inp inn
-tran 20n 20u
+dc vdiff -15m 15m 30m
 let vd = v(inp) - v(inn)
-meas tran out_low avg v(out) from=7u to=10u
-meas tran out_high avg v(out) from=17u to=20u
-meas tran vd_low avg vd from=7u to=10u
-meas tran vd_high avg vd from=17u to=20u
+let out_low = v(out)[0]
+let out_high = v(out)[1]
+let vd_low = vd[0]
+let vd_high = vd[1]
 let gain = (out_high - out_low) / (vd_high - vd_low)
 let error = 100 * (gain / 10 - 1)
 echo "error_pct = $&error"

@@ -8,7 +8,7 @@ ren en_src en 1k
 
 * the nets of bulsia, with the loop opened at out
 xcore vdd 0 inp inn out_core vref sa sb vbp vbn vbc gm_core
-xsum vdd 0 en sa sb out vbn summer
+xsum vdd 0 en sa sb out vbn vref summer
 xbias vdd 0 en vbp vbn vbc bias
 cload out 0 2p
 

@@ -91,7 +91,7 @@ def fixture(header, netlist, split, core_outputs):
         "ven en 0 {vdd}",
         "xbias vdd_bias 0 en vbp vbn vbc bias",
         f"xcore vdd_core 0 inp inn out vref {core_outputs} vbp vbn vbc fb fb_div gm_core_split",
-        "xsum vdd_sum 0 en sa sb out vbn summer",
+        "xsum vdd_sum 0 en sa sb out vbn vref summer",
         f"vref vref 0 {VREF}",
         f"vfb fb 0 {VREF}",
         f"vp inp 0 {VCM}",

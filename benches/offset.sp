@@ -8,10 +8,11 @@ ren en_src en 1k
 xdut vdd 0 en inp inn vref out bulsia
 cload out 0 2p
 
-* zero input, then +15 mV for the gain
+* dc points at zero input, then +15 mV for the gain, in one sweep
 vcm cm 0 {vicm}
-vp inp_src cm pwl(0 0 10u 0 10.1u 7.5m 20u 7.5m)
-vn inn_src cm pwl(0 0 10u 0 10.1u -7.5m 20u -7.5m)
+vdiff diff 0 dc 0
+epos inp_src cm diff 0 0.5
+eneg inn_src cm diff 0 -0.5
 rp inp_src inp 1k
 rn inn_src inn 1k
 vref vref_src 0 0.3
@@ -23,12 +24,12 @@ rref vref_src vref 100
 
 .control
 save out vref inp inn
-tran 20n 20u
+dc vdiff 0 15m 15m
 let vd = v(inp) - v(inn)
 let vo = v(out) - v(vref)
-meas tran out_zero avg vo from=7u to=10u
-meas tran out_step avg vo from=17u to=20u
-meas tran vd_step avg vd from=17u to=20u
+let out_zero = vo[0]
+let out_step = vo[1]
+let vd_step = vd[1]
 let gain = (out_step - out_zero) / vd_step
 let vos = 1000 * out_zero / gain
 echo "vos_mv = $&vos"

@@ -257,7 +257,7 @@ def deck(header, netlist, probe_text, vdd, folder):
         " in_xp in_xp_mf in_xn in_xn_mf out_xp out_xp_mf out_xn out_xn_mf gm_core_probe",
         "lopen out out_divider 1e3",
         "cground out_divider 0 1",
-        "xsum vdd 0 en sa sb out vbn summer",
+        "xsum vdd 0 en sa sb out vbn vref_in summer",
         "xbias vdd 0 en vbp vbn vbc bias",
         "cload out 0 2p",
         "vcm cm 0 0.3",

@@ -1,7 +1,7 @@
 bulsia datasheet
 ================
 
-bulsia is an indirect-current-feedback instrumentation amplifier for IHP SG13G2 with a fixed gain of 10 V/V. It senses a shunt at 0.3 to 0.45 V of common mode with ±15 mV full scale and drives 0.15 to 0.45 V into 2 pF around a 0.3 V reference. Two equal super-source-follower (SSF) transconductors convert the input and a tenth of the output into currents, a current-mirror summing stage compares them, and a class-A output closes the loop, so the gain is set by a 9:1 rppd divider. A constant-gm beta multiplier biases every stage. The amplifier is built from sg13_lv MOS, rppd resistors and one cmim capacitor. Every block is drawn and the three are placed and wired in one top cell (155.4 by 264.7 µm, 41,127 µm²) with seven labelled pins on Metal4. The figures come from the three extracted blocks, with the junction of every n-well added.
+bulsia is an indirect-current-feedback instrumentation amplifier for IHP SG13G2 with a fixed gain of 10 V/V. It senses a shunt at 0.3 to 0.45 V of common mode with ±15 mV full scale and drives 0.15 to 0.45 V into 2 pF around a 0.3 V reference. Two equal super-source-follower (SSF) transconductors convert the input and a tenth of the output into currents, a current-mirror summing stage compares them, and a class-A output closes the loop, so the gain is set by a 9:1 rppd divider. A constant-gm beta multiplier biases every stage. The amplifier is built from sg13_lv MOS, rppd resistors and one cmim capacitor. Every block is drawn and the three are placed and wired in one top cell (165.4 by 350.7 µm, 58,008 µm²) with seven labelled pins on Metal4. The figures come from the three extracted blocks, with the junction of every n-well added.
 
 Block diagram
 -------------
@@ -295,7 +295,7 @@ The en-low figures of run A are averages over 50 to 55 µs after en falls, with 
 Layout
 ------
 
-The amplifier is delivered as one GDS cell, bulsia (``make gds`` writes build/gds/bulsia.gds), 155.4 by 264.7 µm with its lower left corner at (−2, 0) µm. Every pin is a Metal4 track that ends at the left edge (x = −2 µm) with a 1 µm Metal4 pin shape and a label. Metal5 is used over the blocks for the wiring between them, so a chip may route over the cell on TopMetal1 and TopMetal2 only, except over the summer's cmim, which also uses TopMetal1.
+The amplifier is delivered as one GDS cell, bulsia (``make gds`` writes build/gds/bulsia.gds), 165.4 by 350.7 µm with its lower left corner at (−2, 0) µm. Every pin is a Metal4 track that ends at the left edge (x = −2 µm) with a 1 µm Metal4 pin shape and a label. Metal5 is used over the blocks for the wiring between them, so a chip may route over the cell on TopMetal1 and TopMetal2 only, except over the summer's cmim, which also uses TopMetal1.
 
 .. list-table:: pins at the left edge (centre of the track)
    :header-rows: 1
@@ -304,25 +304,25 @@ The amplifier is delivered as one GDS cell, bulsia (``make gds`` writes build/gd
      - y
      - track width
    * - vss
-     - 89.7 µm
+     - 121.0 µm
      - 2.0 µm
    * - en
-     - 91.7 µm
+     - 123.0 µm
      - 0.4 µm
    * - out
-     - 98.9 µm
+     - 130.2 µm
      - 0.4 µm
    * - vref
-     - 100.1 µm
+     - 131.4 µm
      - 0.4 µm
    * - inn
-     - 101.3 µm
+     - 132.6 µm
      - 0.4 µm
    * - inp
-     - 102.5 µm
+     - 133.8 µm
      - 0.4 µm
    * - vdd
-     - 104.5 µm
+     - 135.8 µm
      - 2.0 µm
 
 .. list-table:: blocks
@@ -332,17 +332,17 @@ The amplifier is delivered as one GDS cell, bulsia (``make gds`` writes build/gd
      - size
      - area
    * - gm_core (both SSF cells and the divider)
-     - 163.4 by 193.0 µm
-     - 31,547 µm²
+     - 163.4 by 211.0 µm
+     - 34,488 µm²
    * - summer
-     - 54.1 by 118.0 µm
-     - 6,389 µm²
+     - 69.0 by 118.0 µm
+     - 8,146 µm²
    * - bias
      - 67.6 by 82.1 µm
      - 5,555 µm²
    * - bulsia, whole
-     - 155.4 by 264.7 µm
-     - 41,127 µm²
+     - 165.4 by 350.7 µm
+     - 58,008 µm²
 
 The kit's DRC deck finds no error in the whole cell and in each block, and LVS matches each against its schematic (runs B, H and I). Antenna and density rules were not run, and the cell holds no fill.
 
@@ -409,11 +409,11 @@ Typical curves
 
 .. figure:: bulsia_layout.png
 
-   The whole amplifier (155.4 by 264.7 µm, 41,127 µm²), from ``make picture``: the core on top, the summer and the bias below it, and the channel of Metal4 tracks between them, with the seven pins at its left edge.
+   The whole amplifier (165.4 by 350.7 µm, 58,008 µm²), from ``make picture``: the core on top, the summer and the bias below it, and the channel of Metal4 tracks between them, with the seven pins at its left edge.
 
 .. figure:: gm_core_layout.png
 
-   The drawn core (163.4 by 193.0 µm, 31,547 µm²), from ``make picture``: the copy array at the bottom left, the cascodes, N units and drivers above it, the P units on top, and the resistor array on the right.
+   The drawn core (163.4 by 211.0 µm, 34,488 µm²), from ``make picture``: the copy array at the bottom left, the cascodes, N units and drivers above it, the P units on top, and the resistor array on the right.
 
 Real-number model
 -----------------

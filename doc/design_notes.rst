@@ -20,10 +20,10 @@ Blocks
      - two ssf and the divider
    * - ssf
      - vdd vss inp inn op on vbp vbn vbc
-     - two SSF halves (MD, MSU, MS, MF, ML, cascodes MFC and MLC) and R between vap and van
+     - two SSF halves (MD, MSU, MS, MF, ML, cascodes MFC and MLC) and R (five units in parallel, 4 kΩ) between vap and van
    * - divider
      - out fb vref vss
-     - R1 (nine units in series) and R2 (one unit); vss is the substrate under the rppd bodies
+     - R1 (three units in series) and R2 (three units in parallel), 66.7 kΩ in all and 6 kΩ at fb; vss is the substrate under the rppd bodies
    * - summer
      - vdd vss en sa sb out vbn
      - cascoded PMOS mirror with its cascode bias (replica, two lift units, an N half unit), PMOS output device, NMOS sink with a power-down switch, Rz and Cc, power-down pull-up on sb
@@ -31,7 +31,7 @@ Blocks
      - vdd vss en vbp vbn vbc
      - beta multiplier (ratio 8, 25 kΩ), start-up, enable inverter, cascode bias, power-down switches
 
-Every resistor is a 20 kΩ rppd unit, ``w=1u l=77.6u`` (20.01 kΩ at res_typ, 27 C) in the divider, summer and bias, and ``w=2u l=155.2u`` for the R of each ssf cell, whose mismatch sets part of the gain spread. Current sources are built from two units: the P unit (``sg13_lv_pmos w=80u l=4u ng=8``, 8 µA at vbp) and the N unit (``sg13_lv_nmos w=16u l=4u ng=4``, 8 µA at vbn). Copies are repeated instances, never ``m=``.
+Every resistor is a 20 kΩ rppd unit, ``w=1u l=77.6u`` (20.01 kΩ at res_typ, 27 C) in the divider, summer and bias, and ``w=2u l=155.2u`` for the R of each ssf cell, whose mismatch sets part of the gain spread. Current sources are built from two units and their halves: the P unit (``sg13_lv_pmos w=80u l=4u ng=8``, 8 µA at vbp) and the N unit (``sg13_lv_nmos w=16u l=4u ng=4``, 8 µA at vbn). Each ssf half sources 2.5 P units (20 µA) and sinks 1.5 N units (12 µA) through its driver, so MF keeps IB. Copies are repeated instances, never ``m=``.
 
 The schematics set no ``as``, ``ad``, ``ps`` or ``pd`` on any device, so the kit computes the junction areas from ``w`` and ``ng``. No schematic carries a wire-load estimate, because every block is drawn and its extracted netlist brings the drawn wiring and the junction areas of the drawn fingers. Until the summer and the bias were drawn their long nets carried estimates of 10 to 30 fF.
 
@@ -334,7 +334,7 @@ The closed-loop estimate is unusable. In phase, MD's gate capacitance couples th
 Drawn core
 ----------
 
-layout/gm_core.py reads the w, l and ng of every device from cells/ssf.spice and cells/divider.spice each time it runs, so a resize is drawn again by ``make layout`` alone. It places every device as SG13_dev PCells, draws gate bars, contacts and Metal2 straps on each, and joins every net with one Metal4 trunk fed by Metal3 drops. ``make layout`` writes build/gds/gm_core.gds (163.4 by 193.0 µm, 31,547 µm²), extracts it, and adds the n-well junctions (below). doc/gm_core_layout.png is drawn from the GDS by layout/picture.py. The transistors stand in a stack 93 µm wide: the follower and copy array at the bottom, then the cascode row, the N units, the drivers, and the P units on top. The resistor array is placed beside the stack and centred on it.
+layout/gm_core.py reads the w, l and ng of every device from cells/ssf.spice and cells/divider.spice each time it runs, so a resize is drawn again by ``make layout`` alone. It places every device as SG13_dev PCells, draws gate bars, contacts and Metal2 straps on each, and joins every net with one Metal4 trunk fed by Metal3 drops. ``make layout`` writes build/gds/gm_core.gds (163.4 by 211.0 µm, 34,488 µm²), extracts it, and adds the n-well junctions (below). doc/gm_core_layout.png is drawn from the GDS by layout/picture.py. The transistors stand in a stack 93 µm wide: the follower and copy array at the bottom, then the cascode row, the N units, the drivers, and the P units on top. The resistor array is placed beside the stack and centred on it.
 
 .. list-table:: placement and matching (a and b are the p and n halves of xin, c and d those of xout)
    :header-rows: 1
@@ -404,7 +404,7 @@ Drawn summer and bias
 
 layout/summer.py and layout/bias.py draw the other two blocks in the manner of the core, with the helpers that the three scripts share in layout/draw.py (PCells placed one at a time, gate bars, Metal2 straps, one Metal4 trunk a net fed by Metal3 drops). Each reads its sizes from its own schematic. Both route on Metal1 to Metal4 alone, except the summer's cmim, whose bottom plate is Metal5 and whose top plate is reached through TopVia1 on TopMetal1, both inside the capacitor's own box. Single-finger devices at w = 0.15 to 1 µm and the 0.13 µm switches cannot take the straps of the shared helper, so each script carries a small helper of its own for them (a poly pad on the gate and the drain led up out of the channel). Every port and every net that a bench probes is labelled on its Metal4 trunk (sa, sb, comp, na, nb and vbcp in the summer; vbp, vbn, vbc, nstart, ndeg and nfoot in the bias). The wire-load estimates left both schematics once the blocks were drawn.
 
-.. list-table:: placement and matching of the summer (build/gds/summer.gds, 54.1 by 118.0 µm, 6,389 µm²)
+.. list-table:: placement and matching of the summer (build/gds/summer.gds, 69.0 by 118.0 µm, 8,146 µm²)
    :header-rows: 1
 
    * - group
@@ -431,8 +431,10 @@ layout/summer.py and layout/bias.py draw the other two blocks in the manner of t
      - cmim (44.7 by 44.7 µm) at the bottom, flush with the right edge, with its bottom plate (Metal5) on out; Rz and the two lift units in one column of rppd units at the left edge, Rz next to the capacitor
      - the polarity of Cc and the capacitance on comp
      - the driven out node takes the bottom plate's parasitic, comp reaches Rz through 3.7 µm of TopMetal1 with no trunk of its own, and every trunk above the capacitor has a clear way up on Metal5
-
-A strip at the right edge of the summer, 11 µm wide beside the n-well (x = 42.9 to 54.1 µm, y = 47.1 to 101.1 µm, the out drop at x = 52.0 µm), holds no device and only the out drop, so that further single-finger switches can be placed there with the narrow() helper of layout/summer.py. An NMOS placed in that strip must lie within 20 µm of the lower vss tie of the sink rows (y = 104.1 µm), or bring a tie of its own. Four trial switches (PMOS 8 by 0.5 µm and 0.15 by 0.13 µm in a well joined to the block's, NMOS 8 by 0.13 µm and 0.15 by 0.5 µm near the tie) were placed there in a copy of the script outside the repository, wired by the same trunk helper, and passed the kit's DRC deck and layout/rules.py. They are not part of the block.
+   * - release switches and timer: xsupply, xoff, xpre, xreset and the PMOS of the three inverters; xtimecap, xtimer, xclamp and the NMOS of the inverters
+     - two columns right of the group: the PMOS one above another in the group's n-well beside its right spine, the NMOS in a column of their own right of the well, each NMOS at the height of the PMOS that it pairs with
+     - nothing; they are switches and a timer
+     - every vdd source lands on the group's spine and every vss source on the column's own spine, so each net of the release logic runs level between the two columns, and an upright n-tie and p-tie at the column sides keep every device within 20 µm of a tie (LU.b)
 
 .. list-table:: placement and matching of the bias (build/gds/bias.gds, 67.6 by 82.1 µm, 5,555 µm²)
    :header-rows: 1
@@ -465,7 +467,7 @@ Extraction renumbers the devices, so the startup bench's probe of the start-up d
 Top level
 ---------
 
-layout/bulsia.py places the three drawn blocks and wires them in one top cell, build/gds/bulsia.gds (155.4 by 264.7 µm, 41,127 µm²). The core sits on top, the summer below it with its sa trunk under the core's sa trunk, and the bias below the core's right half. A channel 20 µm high between them holds one Metal4 track a net (vss, en, vbn, vbc, vbp, sb, sa, out, vref, inn, inp, vdd), 0.4 µm wide at a 1.2 µm pitch and 2 µm wide for the supplies. Each block port is joined to its track by one Metal5 leg (0.3 µm, 1 µm and two vias for the supplies) dropped on the port's Metal4 trunk through Via4, in a column that no other leg and no Metal5 of a block comes near. The shortest trunks take their columns first. sa and sb reach the core's copy cascodes on adjacent tracks and neighbouring columns, and vbp, vbn and vbc run on adjacent tracks. The seven ports (vdd vss en inp inn vref out) run out to the left edge on their tracks, with a Metal4 pin and label at the end. The nets inside a block are labelled again in the top cell with their flat schematic names (xcore_xin_vap), so the extracted netlist of the whole amplifier keeps them and layout/wells.py, which reads the top cell's labels alone as signoff does, adds each driver well's junction there too. No net is routed twice: a block port's own label stays in its block, where it names nothing at the level above.
+layout/bulsia.py places the three drawn blocks and wires them in one top cell, build/gds/bulsia.gds (165.4 by 350.7 µm, 58,008 µm²). The core sits on top, the summer below it with its sa trunk under the core's sa trunk, and the bias below the core's right half. A channel 20 µm high between them holds one Metal4 track a net (vss, en, vbn, vbc, vbp, sb, sa, out, vref, inn, inp, vdd), 0.4 µm wide at a 1.2 µm pitch and 2 µm wide for the supplies. Each block port is joined to its track by one Metal5 leg (0.3 µm, 1 µm and two vias for the supplies) dropped on the port's Metal4 trunk through Via4, in a column that no other leg and no Metal5 of a block comes near. The shortest trunks take their columns first. sa and sb reach the core's copy cascodes on adjacent tracks and neighbouring columns, and vbp, vbn and vbc run on adjacent tracks. The seven ports (vdd vss en inp inn vref out) run out to the left edge on their tracks, with a Metal4 pin and label at the end. The nets inside a block are labelled again in the top cell with their flat schematic names (xcore_xin_vap), so the extracted netlist of the whole amplifier keeps them and layout/wells.py, which reads the top cell's labels alone as signoff does, adds each driver well's junction there too. No net is routed twice: a block port's own label stays in its block, where it names nothing at the level above.
 
 ``signoff run signoff/bulsia_drawn.toml`` finds no DRC error in the kit's deck on the whole amplifier, an LVS match against cells/bulsia.spice, and holds the function row on the whole extracted amplifier, top-level wiring included, at every corner (9.962 V/V at tt, 9.940 V/V at fast_hot). ``make rules`` reads 14.35 µm as the worst tie distance of the whole and no short wide-line space. Antenna and density rules are not run, and extraction is capacitance only.
 
@@ -860,6 +862,46 @@ With out at 0.15 V the out sink runs near weak inversion at 0.148 V of VDS, wher
 
 The loop bench opens the loop at out as before and then holds out at 0.15, 0.3 and 0.45 V with −15, 0 and +15 mV at the input, printing the return ratio at 10 Hz at each (t0_low, t0_mid, t0_high). Rows of the project's own hold it at 150 or more at rest and 100 or more at both ends at every corner.
 
+Enable edges
+------------
+
+The startup bench lets en fall 200 µs into its run and rise again 60 µs later, with vd = +10 mV held, so that out rests at 0.4 V enabled and at vref (0.3 V) disabled. It reads the lowest and highest out from 0.1 µs before each edge to the next one, and the time after each edge when out last stood more than 5 mV from the level it settles at (fall_valid_us, rise_valid_us). Two rows of the project's own hold out within 0.1 to 0.5 V through both edges at every corner (enable_edge_low, enable_edge_high).
+
+Before the change below, out reached 1.117 V after en rose and 0.565 V after en fell at slow_cold (``signoff sim signoff/bulsia.toml startup --corner slow_cold``, three blocks extracted). When en rises the beta multiplier overshoots on its way up (vbp 0.55 V against its settled 0.65 V, vbn 0.43 V, and vbc lifted to 1.1 V by the overcurrent of xcasp through the 20 kΩ lift), so the P units of the cells pull sa and sb to about 0.05 V and the output device turns fully on. When en falls the sink is cut while the output device still conducts, and the pull-up on sb lifts sb at once; that step reaches out through Cc (3 pF against the 2 pF load) with only the 66.7 kΩ divider to bring it back.
+
+.. list-table:: attempts on the enable edges (slow_cold unless named)
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - result
+   * - 1
+     - a weaker start-up device in the bias (0.15 by 2 µm) for less overshoot
+     - the rising edge stayed above 0.5 V; its figures were not kept, and it was not taken
+   * - 2
+     - sb held at sa, the sink held off and out left to the divider until a slow timer edge released them together
+     - highest out 0.50 to 0.65 V with 10 µm precharge switches and 1.09 V with 1 µm ones, because the switches let go over the timer's slow edge while the loop was still far from its level; not taken
+   * - 3
+     - the same release through three inverters, so that every switch lets go within a few ns; sb held at sa by a pair of switches and a local inverter of en
+     - 0.258 to 0.463 V through both edges at the four corners (core extracted, summer and bias from their schematics); out valid 1.3 µs (fast_hot) to 3.1 µs (slow_cold) after en rises
+   * - 4, taken
+     - as 3, with one precharge switch from sa to sb gated by the release, a switch (xsupply) in series with the output device's source, which cuts it while held, and a clamp (xclamp) from out to vref, which takes the kick through Cc at either edge
+     - see the table below
+
+The summer now holds four things while en is low and for a few µs after it rises: the output device is cut (xsupply off), out is clamped to vref (xclamp on), sb is tied to sa (xpre on, with the weak pull-up xoff, 0.15 by 10 µm, lifting sb slowly while en is low) and the sink is off (xsinkoff off). All four are released at once when a timer runs out: en low charges a 0.9 pF gate capacitor (xtimecap) to vdd through xreset, and with en high xtimer, a 1/64 copy of an N unit on vbn, discharges it, so the release waits for the bias to stand; three inverters sharpen the edge into hold and ready. The timer draws no current once it has run out, and with en low its devices carry only leakage, which the en-low supply figure includes.
+
+.. list-table:: out through the enable edges, three blocks extracted (EXTRUN)
+   :header-rows: 1
+
+   * - corner
+     - out, en falls (lowest / highest)
+     - out, en rises (lowest / highest)
+     - out valid after en falls
+     - out valid after en rises
+EXTTABLE
+
+On the schematic (a deck with the startup bench's edges, run outside the repository at the four corners) out stays within 0.256 to 0.455 V and is valid 0.07 to 0.09 µs after en falls and 3.0 (fast_hot) to 8.9 µs (slow_cold) after en rises.
+
 Design failures
 ---------------
 
@@ -940,6 +982,10 @@ Top level rotated by a displacement
 Top-level leg without a column
    The first top-level script gave each block port its Metal5 leg in port order, and the summer's vbn trunk, 3.6 µm long and below the out, sa and sb trunks, found every column over it taken (``make gds`` stopped). The shortest trunks now take their columns first.
 
+Output through the enable edges
+   out reached 1.117 V after en rose and 0.565 V after en fell at slow_cold (``signoff sim signoff/bulsia.toml startup --corner slow_cold``, extracted blocks), because the bias overshoots as it starts and the pull-up on sb kicked out through Cc as en fell. Fixed by holding the output device cut, out clamped to vref, sb at sa and the sink off until a timer on vbn runs out, and releasing all four at once (Enable edges, with the three attempts before it).
+
+Startup probe on the extracted bias
 Startup probe on the extracted bias
    On an extracted bias the startup bench's device probe named no device, ngspice logged a failed measure and printed startup_branch_na empty (RL-1). Fixed with benches/startup.py, which finds the device by its terminals.
 

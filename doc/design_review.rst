@@ -181,7 +181,7 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
    * - RV-16
      - out reached 0.570 V for 0.59 µs when en fell at slow_cold and dipped to 0.022 V for 86 ns when en rose; the startup bench sampled out at fixed times only, so no row saw it.
      - minor
-     - The startup bench reads the lowest and highest out through each edge and the time out takes to settle within 5 mV. A row of the project's own holds out within 0.1 to 0.5 V through both edges at every corner, and the power-down sequence of the summer was mended (design notes).
+     - The startup bench reads the lowest and highest out through each edge and the time out takes to settle within 5 mV. A row of the project's own holds out within 0.1 to 0.5 V through both edges at every corner. The summer holds its output device cut, out clamped to vref, sb at sa and the sink off until a timer on vbn runs out after en rises, and then releases all four at once (design notes, Enable edges).
      - startup bench (enable_edge_low, enable_edge_high), every corner
    * - RV-17
      - The noise row's pending reason named 1/f noise, but 58.4 of the 65.5 µVrms at tt lay above 10 kHz (a white floor near 55 nV/√Hz), the table by device predated the resize, and no attempt on the circuit was recorded.

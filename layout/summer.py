@@ -10,7 +10,7 @@ from draw import LAYERS, TRACK, Sheet, mos_params, read_sizes, size  # noqa: E40
 sheet = Sheet("summer")
 draw, place, mos, tap, resistor, wire = sheet.draw, sheet.place, sheet.mos, sheet.tap, sheet.resistor, sheet.wire
 width, boxes, via, pin, label = sheet.width, sheet.boxes, sheet.via, sheet.pin, sheet.label
-PORTS = ["vdd", "vss", "en", "sa", "sb", "out", "vbn"]
+PORTS = ["vdd", "vss", "en", "sa", "sb", "out", "vbn", "vref"]
 TOP_METAL = (126, 0)
 
 summer = read_sizes("cells/summer.spice")
@@ -20,10 +20,10 @@ def stack(bottom, upper, x, y, columns=1, rows=1):
     place("via_stack", {"b_layer": bottom, "t_layer": upper, "vn_columns": columns, "vn_rows": rows}, x, y)
 
 
-def narrow(kind, w, l, x, y, drain, gate, source, least=2.0):
+def narrow(kind, w, l, x, y, drain, gate, source, least=2.0, reach=None):
     # the gate bar of mos holds no contact on a short gate and its straps need a wide finger, so here
     # the gate takes a poly pad wide enough for its contact, and source and drain rise on metal2
-    # to pins above the device, the source pin reaching left and the drain pin right
+    # to pins above the device, the source pin reaching left (to reach, where given) and the drain pin right
     cell = place(kind, mos_params(w, l, 1), x, y)
     strips = sorted({(box.left, box.right) for box in boxes(cell, "Metal1", x, y)})
     poly = boxes(cell, "GatPoly", x, y)[0]
@@ -43,18 +43,27 @@ def narrow(kind, w, l, x, y, drain, gate, source, least=2.0):
         via("Metal1", "Metal2", centre, y + w / 2)
         draw("Metal2", centre - 0.15, y + w / 2, centre + 0.15, level + 0.2)
         low, high = sorted((centre - 0.15 * side, centre + least * side))
+        if reach is not None and side < 0:
+            low = min(low, reach)
         sheet.pins.setdefault(name, []).append(pya.DBox(low, level - 0.2, high, level + 0.2))
         draw("Metal2", low, level - 0.2, high, level + 0.2)
         extent += pya.DBox(low, level - 0.2, high, level + 0.2)
     return extent
 
 
+def short(kind, w, l, ng, x, y, drain, gate, source, **options):
+    # the gate bar of mos is as wide as the gates, too narrow to hold a contact on a 0.13 um gate
+    mos(kind, w, l, ng, x, y, drain, gate, source, **options)
+    gates = boxes(sheet.variant(kind, mos_params(w, l, ng)), "GatPoly", x, y)
+    bar = (min(box.left for box in gates) - 0.1, max(box.right for box in gates) + 0.1)
+    draw("GatPoly", bar[0], y - 0.7, bar[1], y - 0.18)
+    draw("Metal1", bar[0], y - 0.67, bar[1], y - 0.41)
+
+
 # Miller capacitor at the bottom, so that every trunk above it has a clear way up on metal5
 cap_w, cap_l = size(summer, "xmiller")[:2]
 plate = 0.6
 gap = 1.0
-# width kept free right of the well for single-finger switches
-room = 10.0
 
 # lift units and Rz in one column left of the capacitor, Rz beside it
 # the column ends under the cascode row, where the lift meets the replica
@@ -100,8 +109,12 @@ for y, order in zip(p_rows, (("xmirror_a1", "xmirror_b1", "xdrive_1"), ("xdrive_
         draw("Metal2", min(spine, x + 2.0), y + finger - 0.3 - band, max(spine, x + 2.0), y + finger - 0.3)
     for x, name in zip(p_columns[1:4], order):
         drain, gate = terminals[name[-2] if name.startswith("xmirror") else "d"]
-        mos("pmos", *group[name], x, y, drain, gate, "vdd", least=4.0)
-    draw("Metal2", p_spines[0], y + 0.3, p_spines[3], y + 0.3 + band)
+        mos("pmos", *group[name], x, y, drain, gate, "ndrive" if name.startswith("xdrive") else "vdd", least=4.0)
+    # the source band joins every source but the output device's, which takes its supply through xsupply
+    drive_x = p_columns[1 + [name.startswith("xdrive") for name in order].index(True)]
+    drive_box = (drive_x - 0.31, drive_x - 0.31 + width("pmos", *group["xdrive_1"]))
+    draw("Metal2", p_spines[0], y + 0.3, drive_box[0] - 0.35, y + 0.3 + band)
+    draw("Metal2", drive_box[1] + 0.35, y + 0.3, p_spines[3], y + 0.3 + band)
 
 # cascodes in a row of their own above the group, each in two halves mirrored about its centre: D b a a b D
 # the b halves stand outside, so that na and nb reach as far as each other
@@ -134,12 +147,57 @@ well_left = min(replica_x - 1.5, lift_x[0] - 1.0)
 # the lift's vdd end rises on metal2 to the tap above it
 draw("Metal2", lift_x[0] - 0.2, resistor_top - 0.2, lift_x[0] + 0.2, taps[1] + 0.7)
 
-# pull-up on sb beyond the right spine, its source pin on the spine
-pullup = narrow("pmos", *size(summer, "xoff")[:2], p_spines[3] + 1.0, p_rows[0] + 4.0, "sb", "en", "vdd")
-p_right = pullup.right + 2.5
+# the output device's supply switch, the sb switches and the pmos of the release timer beyond the right spine,
+# one above another, each vdd source on the spine
+# the 3 um gate pins of the narrow switches keep 0.4 um from the spine
+logic_x = p_spines[3] + 1.5
+# the nmos column stands right of the well at the same heights, so that each net's pins lie level
+pairs = [("xoff", ("sb", "en", "vdd"), None, None),
+         ("xreset", ("delay", "en", "vdd"), "xtimer", ("delay", "vbn", "vss")),
+         ("xsettled_p", ("settled", "delay", "vdd"), "xsettled_n", ("settled", "delay", "vss")),
+         ("xhold_p", ("hold", "settled", "vdd"), "xhold_n", ("hold", "settled", "vss")),
+         ("xready_p", ("ready", "hold", "vdd"), "xready_n", ("ready", "hold", "vss")),
+         ("xpre", ("sb", "ready", "sa"), "xtimecap", ("vss", "delay", "vss")),
+         ("xsupply", ("ndrive", "hold", "vdd"), "xclamp", ("out", "hold", "vref"))]
+levels = [p_rows[0]]
+for p_name, _, n_name, _ in pairs:
+    tallest = max(size(summer, name)[0] / size(summer, name)[2] for name in (p_name, n_name) if name)
+    levels.append(levels[-1] + max(tallest, 0.3) + 2.7)
+if levels[-1] > taps[-1]:
+    raise RuntimeError("the switch columns reach past the well's top tap")
+logic = pya.DBox(logic_x, levels[0], logic_x, levels[0])
+for (name, terminals, _, _), level in zip(pairs, levels):
+    if name == "xsupply":
+        # two fingers under mos; its 4 um gate pin keeps it clear of the spine
+        supply = size(summer, name)
+        short("pmos", *supply, logic_x + 1.5, level, *terminals, least=4.0)
+        band = min(0.8, (supply[0] / supply[2] - 1.0) / 2)
+        draw("Metal2", p_spines[2], level + 0.3, logic_x + 2.5, level + 0.3 + band)
+        logic += pya.DBox(logic_x + 1.19, level - 0.74, logic_x + 1.19 + width("pmos", *supply),
+                          level + supply[0] / supply[2])
+        continue
+    on_spine = terminals[2] == "vdd"
+    logic += narrow("pmos", *size(summer, name)[:2], logic_x if on_spine else logic_x + 3.0, level, *terminals,
+                    least=3.0, reach=p_spines[2] + 0.2 if on_spine else None)
+p_right = logic.right + 2.5
 tap("ntap1", "vdd", p_left + 0.4, p_right - 0.4, taps[0])
-for y in taps[1:]:
-    tap("ntap1", "vdd", well_left + 0.4, p_right - 0.4, y)
+# the middle tap stops at the spine, clear of the switch column, which the outer two taps hold
+tap("ntap1", "vdd", well_left + 0.4, p_spines[3] + 0.3, taps[1])
+tap("ntap1", "vdd", well_left + 0.4, p_right - 0.4, taps[-1])
+if len(taps) != 3:
+    raise RuntimeError("the well has a tap row the switch column was not placed around")
+
+
+def upright_tap(kind, x, low, high):
+    # a tap standing up the side of a column, for LU.b, with a metal2 strip that joins the tap rows at its ends;
+    # it keeps 2 um from them, because an ntap's buried layer needs 1.5 um (NBL.b)
+    place(kind, {"w": "1u", "l": f"{high - low - 5.0:.2f}u"}, x, low + 3.0)
+    for n in range(int((high - low - 5.6) / 2.0) + 1):
+        via("Metal1", "Metal2", x + 0.5, low + 3.4 + n * 2.0)
+    draw("Metal2", x + 0.1, low + 0.3, x + 0.9, high + 0.7)
+
+
+upright_tap("ntap1", p_right - 1.9, taps[0], taps[-1])
 draw("NWell", p_left, taps[0] - 0.3, p_right, taps[-1] + 1.3)
 draw("NWell", well_left, taps[1] - 0.3, p_left, taps[-1] + 1.3)
 draw("Metal2", p_spines[0], taps[0] + 0.3, p_spines[1], taps[-1] + 0.7)
@@ -174,16 +232,31 @@ for y, order in zip(sink_rows, (("xsink_1", "xsink_2", "xcasbias"), ("xsink_2", 
             mos("nmos", *pieces[name], x, y, *n_terminals[name], reach=to_right)
 ties.append(sink_rows[-1] + sink_finger + 0.9)
 
-# power-down switch beyond the right spine
+# sink switch beyond the right spine
 switch_x = spines[3] + 1.5
 switch = size(summer, "xsinkoff")
-mos("nmos", *switch, switch_x, sink_rows[0], "nsink", "en", "vss", reach=(spines[2], spines[2]))
-# the gate bar of mos is as wide as the gates, too narrow to hold a contact on a 0.13 um gate
-gates = boxes(sheet.variant("nmos", mos_params(*switch)), "GatPoly", switch_x, sink_rows[0])
-bar = (min(box.left for box in gates) - 0.1, max(box.right for box in gates) + 0.1)
-draw("GatPoly", bar[0], sink_rows[0] - 0.7, bar[1], sink_rows[0] - 0.18)
-draw("Metal1", bar[0], sink_rows[0] - 0.67, bar[1], sink_rows[0] - 0.41)
-n_right = switch_x + width("nmos", *switch) + 1.0
+short("nmos", *switch, switch_x, sink_rows[0], "nsink", "ready", "vss", reach=(spines[2], spines[2]))
+
+# the timer, the clamp and the nmos of the release timer in a column right of the well, beside the pmos,
+# each vss source on a spine of the column's own that rises to the sinks' lower tie
+column_spine = p_right + 1.5
+column_x = column_spine + 2.0
+column = pya.DBox(column_spine, levels[0], column_spine, levels[0])
+for (_, _, name, terminals), level in zip(pairs, levels):
+    if name == "xtimecap":
+        timecap = size(summer, name)
+        mos("nmos", *timecap, column_x, level, *terminals, reach=(column_spine, column_spine))
+        column += pya.DBox(column_x - 0.31, level - 0.74, column_x - 0.31 + width("nmos", *timecap), level + timecap[0])
+    elif name:
+        on_spine = terminals[2] == "vss"
+        column += narrow("nmos", *size(summer, name)[:2], column_x if on_spine else column_x + 2.0, level,
+                         *terminals, reach=column_spine + 0.2 if on_spine else None)
+if column.top > taps[-1]:
+    raise RuntimeError("the timer column reaches past the well's top tap")
+tap("ptap1", "vss", column_spine - 0.5, column.right + 0.5, taps[0])
+upright_tap("ptap1", column_spine, taps[0], ties[0])
+draw("Metal2", column_spine, taps[0] + 0.3, column_spine + 1.0, ties[0] + 0.7)
+n_right = max(switch_x + width("nmos", *switch) + 1.0, column.right + 1.0)
 for y in ties:
     tap("ptap1", "vss", 0.0, n_right, y)
 draw("Metal2", spines[0], ties[0] + 0.3, spines[1], ties[-1] + 0.7)
@@ -191,7 +264,7 @@ draw("Metal2", spines[2], ties[0] + 0.3, spines[3], ties[-1] + 0.7)
 
 # capacitor under the transistors, flush with the right edge
 # bottom plate (metal5) on out, top plate (topmetal1) led out to a topvia1 over the rz end
-block_right = max(p_left + cap_w + 2 * plate, p_right + room, n_right)
+block_right = max(p_left + cap_w + 2 * plate, n_right)
 cap_x = block_right - plate - cap_w
 place("cmim", {"w": f"{cap_w:g}u", "l": f"{cap_l:g}u"}, cap_x, plate)
 place("via_stack", {"b_layer": "Metal2", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2,
@@ -220,17 +293,38 @@ sheet.pins["vss"] = [pya.DBox(0.2, ties[-1] + 0.3, 2.6, ties[-1] + 0.7),
 # trunks, narrow pins first
 # na and nb run on neighbouring tracks between the group and the cascodes, so both stay short
 # the vdd trunk lies a track off its pins, because a bare via stack leaves metal3 below its minimum area
-trunks = [("en", ties[0] - 1.2), ("nlift", resistor_top + 0.8), ("vbcp", cascode_y - 1.2),
+trunks = [("nlift", resistor_top + 0.8), ("vbcp", cascode_y - 1.2),
           ("na", taps[1] - 0.4), ("nb", taps[1] + 0.4), ("vbn", ties[0] + 0.4),
           ("nsink", sink_rows[0] + sink_finger + 0.4), ("out", sink_rows[1] + sink_finger + 0.4),
           ("sa", p_rows[0] + finger + 0.4), ("sb", p_rows[1] + finger - 4.0),
           ("vss", ties[-1] + 0.5), ("vdd", taps[-1] + 1.3)]
+# the release nets and en run level with their pins in the inverter rows, so that only the gates
+# of the switches drop far to them
+def level_with(name):
+    low = [box.center().y for box in sheet.pins[name] if box.center().y < levels[5]] or \
+        [box.center().y for box in sheet.pins[name]]
+    return sum(low) / len(low)
+
+
+trunks[:0] = [(name, level_with(name)) for name in ("vref", "hold", "ndrive", "en", "ready", "settled", "delay")]
+trunks = [item for n, item in enumerate(trunks) if item[0] not in [name for name, y in trunks[:n]]]
 # comp reaches the capacitor on topmetal1 and takes no trunk
 unwired = set(sheet.pins) - {name for name, y in trunks} - {"comp"}
 if unwired:
     raise RuntimeError(f"nets with no trunk: {sorted(unwired)}")
 for name, y in trunks:
-    wire(name, y)
+    y = wire(name, y)
+    # a port trunk with its drops in one column is too short for the via4 of the level above, so it grows to 2.5 um
+    texts = [shape.text for shape in sheet.top.shapes(sheet.layout.layer(*LAYERS["Metal4.text"])).each()
+             if shape.text.string == name]
+    middle = texts[0].x * sheet.layout.dbu
+    row = round(y / TRACK)
+    if name in PORTS and not all(other == name or middle + 1.85 < start or middle - 1.85 > end
+                                 for start, end, other in sheet.taken_rows.get(row, [])):
+        raise RuntimeError(f"no room to lengthen the {name} trunk")
+    if name in PORTS:
+        sheet.taken_rows[row].append((middle - 1.85, middle + 1.85, name))
+        draw("Metal4", middle - 1.25, y - 0.15, middle + 1.25, y + 0.15)
 
 # every port trunk needs 2 um of metal4 clear of metal5 for the via4 of the level above
 metal = pya.Region(sheet.top.begin_shapes_rec(sheet.layout.layer(*LAYERS["Metal4"]))).merged()

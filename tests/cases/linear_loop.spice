@@ -5,7 +5,7 @@ rdiv out vref 200k
 gsb vss sb out vref {loop_sign * gl_case}
 rsa sa vss 1meg
 .ends gm_core
-.subckt summer vdd vss en sa sb out vbn
+.subckt summer vdd vss en sa sb out vbn vref
 rsb sb vss 1meg
 csb sb vss 1p
 gout out vss sb vss {gmo_case}

@@ -18,7 +18,7 @@ bcore vdd vss i = icore_case * v(vbn) + 1n
 .ends gm_core
 
 * sb integrates the mirror's error current, out is a transconductance into 10 kohm
-.subckt summer vdd vss en sa sb out vbn
+.subckt summer vdd vss en sa sb out vbn vref
 vsense vdd sa_top 0
 rsa sa_top sa 10k
 fmirror vdd sb vsense 1

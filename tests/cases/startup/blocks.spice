@@ -9,6 +9,6 @@ cvbn vbn vss 1p
 cvbc vbc vss 1p
 .ends gm_core
 
-.subckt summer vdd vss en sa sb out vbn
+.subckt summer vdd vss en sa sb out vbn vref
 rsum sa sb 100k
 .ends summer

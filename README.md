@@ -50,7 +50,7 @@ Every figure below comes from the three blocks extracted (Magic's netlists of gm
 | input noise, 10 Hz to 1 MHz (stretch) | 65.5 µVrms | 69.7 µVrms (sf_hot) | ≤ 40 µVrms, missed |
 | real-number model gain against the transistors (model and extracted) | −0.038 % | +0.043 % (fast_hot) | ±0.5 % |
 
-The drawn blocks are signed off one at a time as well, each with the rest of the amplifier from its schematics: gm_core (`signoff/gm_core.toml`, 163.4 by 193.0 µm, 31,547 µm²) holds its gain row at every corner and catches its planted layout fault, summer (`signoff/summer.toml`, 54.1 by 118.0 µm, 6,389 µm²) holds the ICF margin row, and bias (`signoff/bias.toml`, 67.6 by 82.1 µm, 5,555 µm²) the start-up row. The whole amplifier (`signoff/bulsia_drawn.toml`, 155.4 by 264.7 µm, 41,127 µm², picture in doc/bulsia_layout.png) is one top cell with the seven pins labelled on Metal4 at its left edge. Each block and the whole have no DRC error in the kit's deck and match their schematics in LVS. Their LU.b and wide-metal spacing figures (worst tie distance 14.35 µm against 20 µm, no short space) come from `make rules`, because signoff does not take them as rows (see the pending list). The run of the whole amplifier also plants two circuit faults (a divider unit tied to the wrong net, and a Miller capacitor at a twentieth of its area) and catches each at its row. The supply-ramp, crossing and 200-sample runs outside CI are recorded in doc/design_notes.rst.
+The drawn blocks are signed off one at a time as well, each with the rest of the amplifier from its schematics: gm_core (`signoff/gm_core.toml`, 163.4 by 211.0 µm, 34,488 µm²) holds its gain row at every corner and catches its planted layout fault, summer (`signoff/summer.toml`, 69.0 by 118.0 µm, 8,146 µm²) holds the ICF margin row, and bias (`signoff/bias.toml`, 67.6 by 82.1 µm, 5,555 µm²) the start-up row. The whole amplifier (`signoff/bulsia_drawn.toml`, 165.4 by 350.7 µm, 58,008 µm², picture in doc/bulsia_layout.png) is one top cell with the seven pins labelled on Metal4 at its left edge. Each block and the whole have no DRC error in the kit's deck and match their schematics in LVS. Their LU.b and wide-metal spacing figures (worst tie distance 14.35 µm against 20 µm, no short space) come from `make rules`, because signoff does not take them as rows (see the pending list). The run of the whole amplifier also plants two circuit faults (a divider unit tied to the wrong net, and a Miller capacitor at a twentieth of its area) and catches each at its row. The supply-ramp, crossing and 200-sample runs outside CI are recorded in doc/design_notes.rst.
 
 Every unmet figure and every part not built yet stands in [signoff/pending](signoff/pending), which CI prints. The design, its layout, its measurements and the design failures met so far are in doc/design_notes.rst, and the reviews in doc/design_review.rst.
 
