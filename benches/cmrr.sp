@@ -21,8 +21,9 @@ rref vref_src vref 100
 .control
 save out
 
-* the shift is about 100 uV on 0.3 V, so tolerances are tight and checked once tighter
-option reltol=1e-6 vntol=1e-10 abstol=1e-15
+* the shift is about 100 uV on 0.3 V, so tolerances are tight and checked once tighter;
+* abstol stays at 1 pA, because at 1 fA one extracted sample at fast_hot never converged
+option reltol=1e-6 vntol=1e-10 abstol=1e-12
 dc vcm 0.3 0.45 0.15 vdiff -15m 15m 15m
 option reltol=3e-7 vntol=3e-11
 dc vcm 0.3 0.45 0.15 vdiff -15m 15m 15m

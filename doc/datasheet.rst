@@ -33,13 +33,13 @@ Pins
      - ground and substrate
    * - en
      - input
-     - high enables; low powers down, and out rests at vref through the divider
+     - high enables; low powers down, and out rests at vref, held there by a switch and the divider (see Enable)
    * - inp, inn
      - input
      - differential input, no DC input current
    * - vref
      - input
-     - reference for out; it sinks or sources the divider current, up to 2.25 µA (R1 + R2 = 66.7 kΩ), so a 100 Ω source raises the gain by 0.15 %
+     - reference for out; it sinks or sources the divider current, up to 2.25 µA (R1 + R2 = 66.7 kΩ), so a 100 Ω source raises the gain by 0.15 %; while out is held (see Enable) it also takes the charge that out's load and the Miller capacitor return at each edge of en
    * - out
      - output
      - v(vref) + 10·(v(inp) − v(inn))
@@ -89,128 +89,149 @@ Electrical characteristics
      - run
    * - gain, full-scale steps
      - vd −15 to +15 mV, vicm 0.3 V
-     - 9.962 V/V
-     - 9.940 V/V (fast_hot)
+     - 10.007 V/V
+     - 10.002 V/V (fast_hot)
      - 9.5 to 10.5 V/V
      - extracted
      - A
    * - gain, full-scale steps, whole amplifier drawn
      - as above
-     - 9.962 V/V
-     - 9.940 V/V (fast_hot)
+     - DRAWN_TT
+     - DRAWN_WORST
      - 9.5 to 10.5 V/V (own row)
      - top level
      - H
    * - gain error, mean − 3σ and mean + 3σ
      - vd ±15 mV, 30 samples, vicm 0.3 V / 0.45 V
-     - −1.51, +0.69 / −1.20, +1.00 %
-     - −1.80 % (slow_cold, 0.3 V)
+     - −1.34, +1.59 / −1.23, +1.70 %
+     - +2.24 % (slow_cold, 0.3 V)
      - ±2.5 %
      - extracted
      - A
    * - gain error, mean of the samples
      - as above
-     - −0.41 / −0.10 %
-     - −0.63 % (fast_hot, 0.3 V)
+     - +0.12 / +0.23 %
+     - +0.42 % (sf_hot, 0.45 V)
      - none
      - extracted
      - A
    * - gain error, sigma
      - as above
-     - 0.36 / 0.37 %
-     - 0.50 % (slow_cold)
+     - 0.49 / 0.49 %
+     - 0.70 % (slow_cold)
      - none
      - extracted
      - A
    * - gain sigma under mismatch
      - 200 samples, vicm 0.3 V
      -
-     - 0.61 % (slow_cold)
+     - 0.67 % (slow_cold)
      - none
      - extracted
      - D
-   * - DC CMRR, mean − 3σ (missed)
+   * - DC CMRR, mean − 3σ
      - vicm 0.3 to 0.45 V, 30 samples
      -
-     - 48.2 dB (slow_cold)
+     - 70.5 dB (slow_cold)
      - ≥ 50 dB
      - extracted
      - A
    * - DC CMRR, mean − 3σ
      - as above, 200 samples
      -
-     - 60.7 dB (slow_cold)
+     - 70.3 dB (slow_cold)
      - ≥ 50 dB
      - extracted
      - D
    * - input offset, sigma
      - 30 samples at each corner, vicm 0.3 and 0.45 V
-     - 1.70 mV
-     - 1.71 mV (slow_cold, 0.3 V)
+     - 0.83 mV
+     - 0.84 mV (slow_cold, 0.3 V)
      - ≤ 6 mV
      - extracted
      - A
    * - −3 dB bandwidth
      - 2 pF
-     - 2.92 MHz
-     - 2.35 MHz (slow_cold)
+     - 3.50 MHz
+     - 2.89 MHz (slow_cold)
      - ≥ 1 MHz
      - extracted
      - A
    * - ICF loop phase margin
      - 2 pF
-     - 66.8°
-     - 61.8° (sf_hot)
+     - 65.6°
+     - 59.3° (sf_hot)
      - ≥ 50°
      - extracted
      - A
    * - ICF loop crossover, DC loop gain
      - 2 pF
-     - 1.72 MHz, 47.6 dB
-     - 1.48 MHz (slow_cold), 45.0 dB (fast_hot)
+     - 2.01 MHz, 62.5 dB
+     - 1.76 MHz (slow_cold), 58.0 dB (fast_hot)
      - none
      - extracted
      - A
    * - input follower loop margin
      - probe at the MF gates, worse of in phase and antiphase
-     - 77.8°
-     - 77.3° (slow_cold)
+     - 70.1°
+     - 69.0° (slow_cold)
      - ≥ 50°
      - extracted
      - A
    * - output follower loop margin
      - as above
-     - 76.5°
-     - 76.0° (slow_cold)
+     - 67.5°
+     - 66.6° (slow_cold)
      - ≥ 50°
      - extracted
      - A
    * - least driver VSD
      - out at 0.15 and 0.45 V, vicm 0.3 and 0.45 V
-     - 0.342 V
-     - 0.271 V (sf_hot)
+     - 0.363 V
+     - 0.303 V (sf_hot)
      - ≥ 0.2 V (own row)
      - extracted
      - A
    * - out after supply ramp
      - 100 µs ramp, out read 100 µs later, vd +10 mV held
      - 0.4001 V
-     - 0.4004 V (sf_hot)
+     - 0.4001 V (fast_hot)
      - 0.35 to 0.45 V
      - extracted
      - A
    * - out after re-enable
      - en low for 60 µs, out read 140 µs after en rises
      - 0.4001 V
-     - 0.4004 V (sf_hot)
+     - 0.4001 V (fast_hot)
      - 0.35 to 0.45 V (own row)
      - extracted
      - A
    * - out with en low
      - 55 µs after en falls
      - 0.3000 V
-     - 0.3005 V (sf_hot)
+     - 0.3000 V (fast_hot)
      - 0.295 to 0.305 V (own row)
+     - extracted
+     - A
+   * - out through the edges of en, lowest / highest
+     - en falls 200 µs after a 100 µs supply ramp and rises 60 µs later, vd +10 mV held
+     - 0.271 / 0.446 V
+     - 0.257 V (slow_cold) / 0.455 V (sf_hot)
+     - 0.1 to 0.5 V (own rows)
+     - extracted
+     - A
+   * - out valid after en falls / rises
+     - as above; the last time out stands more than 5 mV from where it settles
+     - 0.07 / 4.8 µs
+     - 0.09 µs (sf_hot) / 8.8 µs (slow_cold)
+     - none
+     - extracted
+     - A
+   * - ICF loop gain at 10 Hz, out at 0.15 / 0.3 / 0.45 V
+     - out held by −15, 0 and +15 mV at the input, loop opened at out
+     - 948 / 1326 / 1535
+     - 265 (fast_hot, 0.15 V)
+     - ≥ 100 / ≥ 150 / ≥ 100 (own rows)
      - extracted
      - A
    * - start-up branch current
@@ -222,29 +243,29 @@ Electrical characteristics
      - A
    * - THD
      - 30 mVpp differential, 10 kHz, 2 pF
-     - −81.0 dB
-     - −64.8 dB (fast_hot)
+     - −84.0 dB
+     - −76.1 dB (fast_hot)
      - ≤ −50 dB
      - extracted
      - A
    * - supply current, enabled
      - vd = 0, vicm 0.3 V
-     - 124.2 µA
-     - 181.6 µA (fast_hot)
+     - 145.4 µA
+     - 212.8 µA (fast_hot)
      - ≤ 160 µA at tt
      - extracted
      - A, C
-   * - input noise, integrated (stretch, missed)
+   * - input noise, integrated (stretch)
      - 10 Hz to 1 MHz, estimated from .noise
-     - 65.5 µVrms
-     - 69.7 µVrms (sf_hot)
+     - 36.3 µVrms
+     - 38.0 µVrms (sf_hot)
      - ≤ 40 µVrms
      - extracted
      - A
    * - model gain against the transistors
      - full-scale steps, model parameters from block simulations at the corner
-     - −0.038 %
-     - +0.043 % (fast_hot)
+     - −0.148 %
+     - −0.150 % (sf_hot)
      - ±0.5 %
      - model and extracted
      - A, E
@@ -256,7 +277,14 @@ Electrical characteristics
      - extracted
      - B
 
-The supply current row holds at tt alone, so the fast_hot figure above 160 µA is not a miss. The CMRR row misses over its 30 samples at slow_cold and stands on the pending list: one sample with almost no shift widens the spread of the dB figures, and over 200 samples the same configuration gives 60.7 dB (the design notes give the split by device group and the attempts). The gain row holds mean ± 3σ of 30 samples at every corner and both common modes, and the nominal gain error of the drawn core is its own row of run B. The noise row is a stretch goal and is missed. Most of the noise is white (58 of the 65.5 µVrms at tt lie between 10 kHz and 1 MHz).
+The supply current row holds at tt alone, so a figure above 160 µA at another corner is not a miss. The gain row holds mean ± 3σ of 30 samples at every corner and both common modes, with 0.26 % to spare at slow_cold, and the nominal gain error of the drawn core is its own row of run B. The noise row, a stretch goal, is met at every corner; most of the noise is white.
+
+Enable
+------
+
+While en is low, and for a few µs after it rises, the summer holds its output device cut, out switched to vref, its output node sb tied to sa and its sink off. A timer that the bias current runs (a 0.9 pF gate charged to vdd while en is low and discharged by a 1/64 copy of an N unit once en is high) releases all four at once, so the loop takes over from a bias that already stands. out stays within 0.257 to 0.455 V through both edges at every corner, and is valid (within 5 mV of where it settles) 0.07 to 0.09 µs after en falls and 3.0 µs (fast_hot), 3.7 µs (sf_hot), 4.8 µs (tt) and 8.8 µs (slow_cold) after en rises (run A, extracted). A comparator on out should ignore it for 9 µs after en rises.
+
+While vdd ramps up with en tied to it, out is not held once the bias has started: the release timer lets go while vdd is still below its range, and on a 100 µs ramp out reaches 0.70 V at tt (60 µs into the ramp) and 0.85 V at slow_cold (76 µs), and dips to 0.19 V at fast_hot (36 µs), before it settles at its level well before the ramp ends (run G, extracted; no row limits out below 1.14 V of supply). Hold en low until vdd is within its range where out must stay near vref during power-up.
 
 Supply current and powered-down output
 --------------------------------------
@@ -270,27 +298,27 @@ Supply current and powered-down output
      - out, en low (run A)
      - supply current of the model, enabled / en low (run E)
    * - tt
-     - 124.2 µA
-     - 26 nA
+     - 145.4 µA
+     - 68 nA
      - 0.30000 V
-     - 125.5 µA / 10 nA
+     - 147.2 µA / 56 nA
    * - slow_cold
-     - 80.3 µA
-     - 0.40 nA
+     - 94.0 µA
+     - 5.1 nA
      - 0.30000 V
-     - 81.2 µA / 0.16 nA
+     - 95.5 µA / 4.8 nA
    * - fast_hot
-     - 181.6 µA
-     - 280 nA
-     - 0.30015 V
-     - 183.7 µA / 280 nA
+     - 212.8 µA
+     - 743 nA
+     - 0.30001 V
+     - 215.1 µA / 743 nA
    * - sf_hot
-     - 174.8 µA
-     - 117 nA
-     - 0.30052 V
-     - 177.0 µA / 75 nA
+     - 204.5 µA
+     - 195 nA
+     - 0.30001 V
+     - 206.9 µA / 135 nA
 
-The en-low figures of run A are averages over 50 to 55 µs after en falls, with vd = +10 mV held and vref from 100 Ω. The model's are DC operating points of the blocks with en low, so at tt and slow_cold, where the leakage nodes settle slowly, they read lower. The bias is constant-gm, so the supply current follows IB from 5.2 µA at slow_cold to 11.6 µA at fast_hot. Most of the en-low current is leakage of the ML cascode branches, and no row limits it.
+The en-low figures of run A are averages over 50 to 55 µs after en falls, with vd = +10 mV held and vref from 100 Ω. The model's are DC operating points of the blocks with en low, so where the leakage nodes settle slowly they read lower. The bias is constant-gm, so the supply current follows IB. Most of the en-low current is leakage of the ML cascode branches, and no row limits it.
 
 Layout
 ------
@@ -474,10 +502,10 @@ The parameter file has one ``name = value`` line for each parameter below, and `
      - sf_hot
    * - gain_vv
      - gm_in / (gm_out · divider ratio) · T0 / (1 + T0)
-     - 9.9585
-     - 9.9682
-     - 9.9442
-     - 9.9466
+     - 9.9925
+     - 9.9936
+     - 9.9875
+     - 9.9886
    * - divider ratio
      - the divider alone, out 0.15 and 0.45 V
      - 0.100000
@@ -486,22 +514,22 @@ The parameter file has one ``name = value`` line for each parameter below, and `
      - 0.100000
    * - gm_in, gm_out
      - each ssf cell at its own common mode (0.3 V), ±15 mV, the other cell balanced, sa and sb held
-     - 93.43, 93.43 µS
-     - 86.28, 86.28 µS
-     - 101.78, 101.78 µS
-     - 101.75, 101.75 µS
+     - 223.34, 223.34 µS
+     - 206.10, 206.10 µS
+     - 238.73, 238.73 µS
+     - 242.90, 242.89 µS
    * - T0
      - ICF loop opened at out
-     - 47.58 dB
-     - 49.93 dB
-     - 44.99 dB
-     - 45.36 dB
+     - 62.45 dB
+     - 63.88 dB
+     - 58.02 dB
+     - 58.76 dB
    * - pole_hz
      - −3 dB frequency of T/(1 + T) from the same loop
-     - 2.938 MHz
-     - 2.363 MHz
-     - 3.636 MHz
-     - 3.638 MHz
+     - 3.564 MHz
+     - 2.952 MHz
+     - 4.235 MHz
+     - 4.196 MHz
    * - offset_v
      - the cells, vd = 0
      - below 1 nV
@@ -516,22 +544,22 @@ The parameter file has one ``name = value`` line for each parameter below, and `
      - below 1 nV/V
    * - idd_a
      - each block's own supply, vd = 0
-     - 125.5 µA
-     - 81.2 µA
-     - 183.7 µA
-     - 177.0 µA
+     - 147.2 µA
+     - 95.5 µA
+     - 215.1 µA
+     - 206.9 µA
    * - idd_off_a
      - each block's own supply, en low
-     - 10 nA
-     - 0.16 nA
-     - 280 nA
-     - 75 nA
+     - 56 nA
+     - 4.8 nA
+     - 743 nA
+     - 135 nA
    * - out_min_v, out_max_v
      - the summer with sb driven rail to rail, out loaded by the divider
-     - 0.006, 1.191 V
-     - 0.006, 1.135 V
-     - 0.006, 1.248 V
-     - 0.006, 1.127 V
+     - 0.019, 1.183 V
+     - 0.021, 1.128 V
+     - 0.018, 1.239 V
+     - 0.019, 1.118 V
 
 .. list-table:: agreement with the transistors (run A, bench model)
    :header-rows: 1
@@ -541,25 +569,25 @@ The parameter file has one ``name = value`` line for each parameter below, and `
      - model, same steps in Icarus
      - difference
    * - tt
-     - 9.9623 V/V
-     - 9.9585 V/V
-     - −0.038 %
+     - 10.007 V/V
+     - 9.9925 V/V
+     - −0.148 %
    * - slow_cold
-     - 9.9724 V/V
-     - 9.9682 V/V
-     - −0.042 %
+     - 10.007 V/V
+     - 9.9936 V/V
+     - −0.137 %
    * - fast_hot
-     - 9.9399 V/V
-     - 9.9442 V/V
-     - +0.043 %
+     - 10.002 V/V
+     - 9.9875 V/V
+     - −0.143 %
    * - sf_hot
-     - 9.9431 V/V
-     - 9.9466 V/V
-     - +0.035 %
+     - 10.004 V/V
+     - 9.9886 V/V
+     - −0.150 %
 
-The model bench (benches/model_bench.py) simulates the blocks through the netlist that signoff supplies, so it runs on the extracted core. About 0.05 % of the difference is the divider current through the 100 Ω vref source, which the transistor run includes and the model does not.
+The model bench (benches/model_bench.py) simulates the blocks through the netlist that signoff supplies, so it runs on the extracted core. Nearly all of the difference, 0.15 %, is the divider current through the 100 Ω vref source (100 Ω against the divider's 66.7 kΩ), which the transistor run includes and the model does not.
 
-Records on the model (run F) give 9.9585, 9.9682, 9.9442 and 9.9466 V/V over the ±20 mV transfer curve at tt, slow_cold, fast_hot and sf_hot, the same at 0.3 and 0.45 V of common mode, with no deviation from the line above 2e-7 % of full scale. The spectrum at 30 mVpp and 10 kHz, 64 periods, gives a fundamental of 149.38 mV at tt (9.958 V/V) and a THD of −189 dB, which is the numerical floor. The model has no distortion below clipping, and the transistor figures of THD are those of the table above.
+Records on the model (run F) give 9.9925, 9.9936, 9.9875 and 9.9886 V/V over the ±20 mV transfer curve at tt, slow_cold, fast_hot and sf_hot, the same at 0.3 and 0.45 V of common mode, with no deviation from the line above 2e-7 % of full scale. The spectrum at 30 mVpp and 10 kHz, 64 periods, gives a fundamental of 149.89 mV at tt (9.992 V/V) and a THD of −188 dB, which is the numerical floor. The model has no distortion below clipping, and the transistor figures of THD are those of the table above.
 
 A chip testbench instantiates the model as any module::
 
@@ -585,30 +613,30 @@ offset_v is the input-referred offset of the offset bench at vicm 0.3 V, which e
      - shift, low and high file
      - CMRR, low and high file
    * - tt
-     - +0.437, 1.702 mV
-     - −5.03, 4.79 µV
-     - −4.669, +5.543 mV
-     - −19.40, +9.34 µV
-     - 77.8, 84.1 dB
+     - +0.083, 0.829 mV
+     - −0.18, 2.54 µV
+     - −2.403, +2.569 mV
+     - −7.81, +7.44 µV
+     - 85.7, 86.1 dB
    * - slow_cold
-     - +0.409, 1.715 mV
-     - −5.56, 7.50 µV
-     - −4.736, +5.554 mV
-     - −28.06, +16.94 µV
-     - 74.6, 78.9 dB
+     - +0.079, 0.842 mV
+     - −0.07, 4.18 µV
+     - −2.446, +2.604 mV
+     - −12.61, +12.47 µV
+     - 81.5, 81.6 dB
    * - fast_hot
-     - +0.482, 1.679 mV
-     - −5.42, 4.35 µV
-     - −4.556, +5.519 mV
-     - −18.46, +7.62 µV
-     - 78.2, 85.9 dB
+     - +0.090, 0.809 mV
+     - −0.44, 1.83 µV
+     - −2.336, +2.516 mV
+     - −5.94, +5.05 µV
+     - 88.0, 89.5 dB
    * - sf_hot
-     - +0.467, 1.652 mV
-     - −6.54, 5.77 µV
-     - −4.490, +5.424 mV
-     - −23.85, +10.77 µV
-     - 76.0, 82.9 dB
+     - +0.091, 0.791 mV
+     - −0.60, 1.88 µV
+     - −2.283, +2.464 mV
+     - −6.23, +5.04 µV
+     - 87.6, 89.5 dB
 
-The shift equals 0.15 V·cm_vv, and the CMRR of a file is ``20·log10(1/abs(cm_vv))``. The CMRR row of the electrical characteristics takes mean − 3σ of the samples' CMRR in dB, which one sample with almost no shift pulls down, so it reads lower than the files.
+The shift equals 0.15 V·cm_vv, and the CMRR of a file is ``20·log10(1/abs(cm_vv))``. The CMRR row of the electrical characteristics takes mean − 3σ of the samples' CMRR in dB, which the samples with almost no shift pull down, so it reads lower than the files.
 
-``make model_test`` runs the model in Icarus with each of the eight files (model/tb/spread_tb.sv). It measures the offset at zero input over the gain of a +15 mV step, as the offset bench does, and the input-referred shift from vicm 0.3 to 0.45 V, and holds both to mean ± 3σ of statistics.txt within 1e-6 of the value plus 1 pV. The eight files agree within 3.1e-9 of the value. The same test recomputes the statistics from samples.txt and requires every other parameter to equal the nominal file's. ``make model_params`` rewrites that part of the spread files from the committed statistics. ``make model_spread`` reruns the samples and rewrites every file of model/params/spread, in 33 CPU-minutes (17 minutes on two cores, set by ``SPREAD_CORES``).
+``make model_test`` runs the model in Icarus with each of the eight files (model/tb/spread_tb.sv). It measures the offset at zero input over the gain of a +15 mV step, as the offset bench does, and the input-referred shift from vicm 0.3 to 0.45 V, and holds both to mean ± 3σ of statistics.txt within 1e-6 of the value plus 1 pV. The eight files agree with their statistics to the six digits that the check prints. The same test recomputes the statistics from samples.txt and requires every other parameter to equal the nominal file's. ``make model_params`` rewrites that part of the spread files from the committed statistics. ``make model_spread`` reruns the samples and rewrites every file of model/params/spread, in about 40 CPU-minutes (an estimate from the time of one offset run, 5.7 s, and one cmrr run, about 8 s, with the three blocks extracted; the whole target was not timed), on the cores that ``SPREAD_CORES`` sets.

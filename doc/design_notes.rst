@@ -25,8 +25,8 @@ Blocks
      - out fb vref vss
      - R1 (three units in series) and R2 (three units in parallel), 66.7 kΩ in all and 6 kΩ at fb; vss is the substrate under the rppd bodies
    * - summer
-     - vdd vss en sa sb out vbn
-     - cascoded PMOS mirror with its cascode bias (replica, two lift units, an N half unit), PMOS output device, NMOS sink with a power-down switch, Rz and Cc, power-down pull-up on sb
+     - vdd vss en sa sb out vbn vref
+     - cascoded PMOS mirror with its cascode bias (replica, two lift units, an N half unit), PMOS output device with a supply switch, NMOS sink with a power-down switch, Rz and Cc, and the release: a weak pull-up on sb, a switch from sa to sb, a clamp from out to vref and a timer on vbn with three inverters (Enable edges)
    * - bias
      - vdd vss en vbp vbn vbc
      - beta multiplier (ratio 8, 25 kΩ), start-up, enable inverter, cascode bias, power-down switches
@@ -38,7 +38,7 @@ The schematics set no ``as``, ``ad``, ``ps`` or ``pd`` on any device, so the kit
 Operating point
 ---------------
 
-.. list-table:: measured at tt, nominal devices (block benches on the schematic, the last two rows on the extracted core)
+.. list-table:: measured at tt, nominal devices (block benches on the schematic, the last three rows on the three extracted blocks)
    :header-rows: 1
 
    * - quantity
@@ -50,20 +50,20 @@ Operating point
    * - IB at slow_cold and fast_hot
      - 5.15 µA and 11.56 µA
      - bias block bench
-   * - va and x of the input cell at vicm 0.3 V, out at 0.15 V
-     - 0.645 V, 0.296 V
-     - ``signoff sim signoff/bulsia.toml headroom --corner tt``, extracted core
+   * - least P-unit VSD and N-unit VDS of the cells, out at 0.15 and 0.45 V, vicm 0.3 / 0.45 V
+     - 0.532 / 0.390 V and 0.227 / 0.226 V
+     - ``signoff run signoff/bulsia.toml``, headroom bench, three blocks extracted
    * - P unit VSG, N unit VGS (tt, ss −40 C, ff 85 C)
      - 0.42, 0.49, 0.34 V and 0.30, 0.36, 0.24 V
      - bias block bench
    * - supply current
-     - 124.2 µA
-     - ``signoff run signoff/bulsia.toml``, supply bench
+     - 145.4 µA
+     - ``signoff run signoff/bulsia.toml``, supply bench, three blocks extracted
    * - ICF loop: DC gain, crossover, margin
-     - 47.6 dB, 1.72 MHz, 66.6°
-     - ``signoff run signoff/bulsia.toml``, loop bench
+     - 62.5 dB, 2.01 MHz, 65.6°
+     - ``signoff run signoff/bulsia.toml``, loop bench, three blocks extracted
 
-The constant-gm bias moves IB from 5.2 µA at slow_cold to 11.6 µA at fast_hot. The supply current follows it from 80 µA at slow_cold to 182 µA at fast_hot, which the specification does not limit (its row holds at tt alone).
+The constant-gm bias moves IB from 5.2 µA at slow_cold to 11.6 µA at fast_hot. The supply current follows it from 94 µA at slow_cold to 213 µA at fast_hot (supply bench, three blocks extracted), which the specification does not limit (its row holds at tt alone).
 
 The headroom bench holds out at 0.15 V and then at 0.45 V with full-scale inputs and reads the least VSD of the eight drivers, the least VSD of the P units (vdd − va) and the least VDS of the N units (x). The driver row of the project's own needs 0.2 V at every corner and common mode.
 
@@ -278,7 +278,7 @@ model/bulsia.sv carries the closed-loop gain, the input offset, one dominant pol
 - The supply current is the sum of each block's own supply at the balanced point, and with en low and sb and out free.
 - The output range is that of the summer with sb driven from rail to rail and out loaded by the divider.
 
-gain_vv = gm_in/(gm_out·ratio)·T0/(1 + T0). The whole amplifier then runs the function bench's steps once, the model runs the same steps in Icarus, and the two gains are compared (``signoff run signoff/bulsia.toml``, bench model, extracted core): −0.038 % at tt, −0.042 % at slow_cold, +0.043 % at fast_hot and +0.035 % at sf_hot against the ±0.5 % row. The model's pole (2.94 MHz at tt) agrees with the ac bench's −3 dB bandwidth (2.93 MHz), and its supply current (125.5 µA at tt) reads 1.0 % above the supply bench's 124.2 µA. The blocks run holds sb at the level of sa rather than where the loop sets it, which changes the output device's current; that cause was not separated from others.
+gain_vv = gm_in/(gm_out·ratio)·T0/(1 + T0). The whole amplifier then runs the function bench's steps once, the model runs the same steps in Icarus, and the two gains are compared (``signoff run signoff/bulsia.toml``, bench model, extracted blocks): −0.148 % at tt, −0.137 % at slow_cold, −0.143 % at fast_hot and −0.150 % at sf_hot against the ±0.5 % row. The function bench drives vref through 100 Ω, and the divider's current through it raises the transistors' gain by 100 Ω/66.7 kΩ = 0.15 %, while the blocks run holds vref ideal, so nearly all of the difference is the bench's vref source and not the model. The model's pole (3.56 MHz at tt) agrees with the ac bench's −3 dB bandwidth (3.50 MHz), and its supply current (147.2 µA at tt) reads 1.2 % above the supply bench's 145.4 µA. The blocks run holds sb at the level of sa rather than where the loop sets it, which changes the output device's current; that cause was not separated from others.
 
 On nominal devices the two cells cancel each other's offset and common-mode response to below 1 nV, so the model's offset_v and cm_vv are systematic figures only. The offset sigma and the CMRR under mismatch stay figures of the offset and cmrr rows, and the datasheet says how to set them in a parameter file of one's own.
 
@@ -460,7 +460,7 @@ layout/summer.py and layout/bias.py draw the other two blocks in the manner of t
      - the 25 kΩ of the beta multiplier (S with the four H in parallel) and the lift unit's IB·R
      - the four shunt units and the S, L pair share one centroid
 
-The summer's only n-well and every n-well of the bias are on vdd, so neither block needs the junctions of layout/wells.py, and signoff simulates Magic's netlist of each. ``signoff run signoff/summer.toml`` and ``signoff run signoff/bias.toml`` find no DRC error in the kit's deck and an LVS match (summer 18 devices and its 7 ports, bias 26 devices and 14 nets after merging) and hold their rows at the four corners, each with that block alone extracted and the rest from their schematics: the ICF margin with the drawn summer is 67.5° at tt, 72.2° at slow_cold, 62.6° at fast_hot and 61.2° at sf_hot, 0.16 to 0.21° below the schematic summer (``signoff sim signoff/summer.toml loop --schematic``), and the output after the supply ramp with the drawn bias is 0.4001 V at tt and 0.4004 V at sf_hot. ``make rules`` reads a worst tie distance of 5.4 µm in the summer and 14.35 µm in the bias, and no short wide-line space in either.
+The summer's only n-well and every n-well of the bias are on vdd, so neither block needs the junctions of layout/wells.py, and signoff simulates Magic's netlist of each. ``signoff run signoff/summer.toml`` and ``signoff run signoff/bias.toml`` find no DRC error in the kit's deck and an LVS match (summer 33 devices and 19 nets with its 8 ports, bias 26 devices and 14 nets after merging) and hold their rows at the four corners, each with that block alone extracted and the rest from their schematics: the ICF margin with the drawn summer is 67.5° at tt, 72.2° at slow_cold, 62.6° at fast_hot and 61.2° at sf_hot, 0.16 to 0.21° below the schematic summer (``signoff sim signoff/summer.toml loop --schematic``), and the output after the supply ramp with the drawn bias is 0.4001 V at tt and 0.4004 V at sf_hot. ``make rules`` reads a worst tie distance of 11.7 µm in the summer (the switch columns, with their upright ties) and 14.35 µm in the bias, and no short wide-line space in either.
 
 Extraction renumbers the devices, so the startup bench's probe of the start-up device (xkick) no longer names it in an extracted bias. benches/startup.py finds that device in the netlist that signoff supplies by its terminals (the one sg13_lv_nmos with its gate on nstart and its drain or source on vbp, since extraction may swap them), points the deck's probe at it and runs benches/startup.sp or benches/startup_ramp.sp as they stand, with any block that the netlist lacks taken from its schematic. On the schematic it gives the plain deck's figures to the last digit (tt), and on the extracted bias it finds X58.
 
@@ -469,7 +469,7 @@ Top level
 
 layout/bulsia.py places the three drawn blocks and wires them in one top cell, build/gds/bulsia.gds (165.4 by 350.7 µm, 58,008 µm²). The core sits on top, the summer below it with its sa trunk under the core's sa trunk, and the bias below the core's right half. A channel 20 µm high between them holds one Metal4 track a net (vss, en, vbn, vbc, vbp, sb, sa, out, vref, inn, inp, vdd), 0.4 µm wide at a 1.2 µm pitch and 2 µm wide for the supplies. Each block port is joined to its track by one Metal5 leg (0.3 µm, 1 µm and two vias for the supplies) dropped on the port's Metal4 trunk through Via4, in a column that no other leg and no Metal5 of a block comes near. The shortest trunks take their columns first. sa and sb reach the core's copy cascodes on adjacent tracks and neighbouring columns, and vbp, vbn and vbc run on adjacent tracks. The seven ports (vdd vss en inp inn vref out) run out to the left edge on their tracks, with a Metal4 pin and label at the end. The nets inside a block are labelled again in the top cell with their flat schematic names (xcore_xin_vap), so the extracted netlist of the whole amplifier keeps them and layout/wells.py, which reads the top cell's labels alone as signoff does, adds each driver well's junction there too. No net is routed twice: a block port's own label stays in its block, where it names nothing at the level above.
 
-``signoff run signoff/bulsia_drawn.toml`` finds no DRC error in the kit's deck on the whole amplifier, an LVS match against cells/bulsia.spice, and holds the function row on the whole extracted amplifier, top-level wiring included, at every corner (9.962 V/V at tt, 9.940 V/V at fast_hot). ``make rules`` reads 14.35 µm as the worst tie distance of the whole and no short wide-line space. Antenna and density rules are not run, and extraction is capacitance only.
+``signoff run signoff/bulsia_drawn.toml`` finds no DRC error in the kit's deck on the whole amplifier, an LVS match against cells/bulsia.spice, and holds the function row on the whole extracted amplifier, top-level wiring included, at every corner (9.962 V/V at tt, 9.940 V/V at fast_hot). ``make rules`` reads 18.1 µm as the worst tie distance of the whole (in the core) and no short wide-line space. Antenna and density rules are not run, and extraction is capacitance only.
 
 .. list-table:: wiring capacitance of the nets between the blocks (Magic, total, with its part to vdd and vss), before and after the drawing
    :header-rows: 1
@@ -534,6 +534,8 @@ CMRR over the drawn blocks
 --------------------------
 
 With the three blocks extracted the cmrr row reads 48.2 dB at mean − 3σ of its 30 samples at slow_cold, against 50 dB, and it stands in signoff/pending. Over those samples the shift from vicm 0.3 to 0.45 V has a mean of −55.6 µV and a sigma of 74.9 µV at out, and the per-sample CMRR a mean of 92.0 dB and a sigma of 14.6 dB. One sample has almost no shift (0.06 µV, 147 dB), and that one value takes the dB sigma from about 10 dB to 14.6 dB (without it mean − 3σ would read 59.0 dB). ``make cmrr_200`` on the same configuration gives 60.7 dB over 200 samples, with a shift sigma of 71.3 µV, whose first 30 are the samples of the row. For a Gaussian shift of that mean and sigma, mean − 3σ over 30 samples falls below 50 dB in about 2.6 % of draws, so the row fails on an unlucky set of parts at a spread that meets the plan's 100 µV line at out. The circuit must still bring the spread down for the row to hold on every draw: below 50 dB happens in 1.3 % of draws at 50 µV and 0.3 % at 30 µV.
+
+After the noise resize (Input noise: R from 10 to 4 kΩ, the drivers at 1.5 IB, MF and ML at 45 by 6.6 µm) the row reads 70.5 dB at mean − 3σ of its 30 samples at slow_cold (``signoff run signoff/bulsia.toml``, three blocks extracted). Over those samples the shift has a mean of −0.8 µV and a sigma of 41.8 µV at out, and the per-sample CMRR a mean of 94.3 dB and a sigma of 7.9 dB. The copy currents reach the input through R/2, so the lower R takes their part of the shift down with it; the split below was made before the resize and was not run again. The row has left the pending list.
 
 The split below switches off the mismatch of every device outside one group (``mm_ok=0``, which the kit's sg13_lv MOS and, in its mismatch sections, rppd both take) in copies of the schematic outside the repository, and runs the cmrr bench at slow_cold (``signoff sim signoff/bulsia.toml cmrr --corner slow_cold --samples 30 --schematic``, and 200 samples likewise). The shift is linear in the mismatch: from the drawn parameters of each device in the 200 samples of the whole run, a linear model rebuilds every sample's shift within 1.4 µV.
 
@@ -615,7 +617,7 @@ Corners and mismatch
 The runs below are make targets outside CI, except where a row is named. Each ran on the extracted gm_core (with its well junctions) and summer and bias from their schematics, before those two were drawn, nominal devices unless samples are named, except the 200-sample CMRR run, which was made again with the three blocks extracted. The crossing and supply-ramp runs were not repeated on the drawn summer and bias.
 
 CMRR over 200 samples
-   ``make cmrr_200`` runs the cmrr bench at slow_cold with 200 mismatch samples. The per-sample CMRR has a sigma of 9.3 dB, and mean − 3σ is 62.5 dB against the 50 dB row. The output shift from vicm 0.3 to 0.45 V has a sigma of 71 µV, 7.1 µV at the input, which meets the 10 µV budget of the plan (13.2 µV with the first sizes). The same run gives a gain sigma of 0.061 V/V (0.61 %) at vicm 0.3 V from the bench's ±15 mV sweep, against 1.6 % with the first sizes. With the three blocks extracted (``make cmrr_200``, after the summer and the bias were drawn) mean − 3σ is 60.7 dB, with a dB sigma of 10.1 dB and a shift sigma of 71.3 µV at out, and the gain sigma 0.061 V/V.
+   ``make cmrr_200`` runs the cmrr bench at slow_cold with 200 mismatch samples. The per-sample CMRR has a sigma of 9.3 dB, and mean − 3σ is 62.5 dB against the 50 dB row. The output shift from vicm 0.3 to 0.45 V has a sigma of 71 µV, 7.1 µV at the input, which meets the 10 µV budget of the plan (13.2 µV with the first sizes). The same run gives a gain sigma of 0.061 V/V (0.61 %) at vicm 0.3 V from the bench's ±15 mV sweep, against 1.6 % with the first sizes. With the three blocks extracted (``make cmrr_200``, after the summer and the bias were drawn) mean − 3σ is 60.7 dB, with a dB sigma of 10.1 dB and a shift sigma of 71.3 µV at out, and the gain sigma 0.061 V/V. After the noise resize and with the release switches drawn (``make cmrr_200``, three blocks extracted) mean − 3σ is 70.3 dB, with a dB sigma of 8.7 dB and a shift sigma of 39.4 µV at out (3.9 µV at the input), and the gain sigma is 0.067 V/V (0.67 %).
 
 Crossings
    ``make crossings`` runs the short benches of every block at the crossings that the specification's ranges allow, with the skewed process corners at 1.14 V, hot with bcs passives and cold with wcs passives. sf at 85 C with bcs passives is a corner of every row (sf_hot), so it is not repeated here. The gain row takes its 30 samples at each crossing, and the headroom bench was run at the same crossings by ``signoff sim benches/crossings.toml headroom``. No block stopped working and every row held, so no crossing became a row of its own:
@@ -726,7 +728,7 @@ Supply ramps
    At ss, −40 C the start-up branch releases near 0.6 V of supply, while vbn is still about 0.05 V, and the beta multiplier then comes up by its own regeneration in about 2 µs. A transient whose step may grow to several µs on a slow ramp cannot follow that event and stops with 'timestep too small' (see the design failures), so the bench holds its step to 200 ns over the whole run.
 
 Supply current and the powered-down output
-   .. list-table:: supply bench (``signoff sim signoff/bulsia.toml supply --corner tt,slow_cold,fast_hot,sf_hot``) and startup bench (``signoff run signoff/bulsia.toml``)
+   .. list-table:: supply bench (``signoff sim signoff/bulsia.toml supply --corner tt,slow_cold,fast_hot,sf_hot``) and startup bench (``signoff run signoff/bulsia.toml``), three blocks extracted
       :header-rows: 1
 
       * - corner
@@ -734,21 +736,21 @@ Supply current and the powered-down output
         - supply current, en low
         - out, en low
       * - tt
-        - 124.2 µA
-        - 26 nA
+        - 145.4 µA
+        - 68 nA
         - 0.30000 V
       * - slow_cold
-        - 80.3 µA
-        - 0.4 nA
+        - 94.0 µA
+        - 5.1 nA
         - 0.30000 V
       * - fast_hot
-        - 181.6 µA
-        - 280 nA
-        - 0.30015 V
+        - 212.8 µA
+        - 743 nA
+        - 0.30001 V
       * - sf_hot
-        - 174.8 µA
-        - 117 nA
-        - 0.30052 V
+        - 204.5 µA
+        - 195 nA
+        - 0.30001 V
 
    The bias is constant-gm, so the supply current follows IB, and the specification limits it at tt alone. With en low the current is leakage, most of it through the four ML cascode branches of the ssf cells (vbc at vss), fed from the summer's sb pull-up and the sa mirror. The copies, now 198 µm² each, leak more than the first ones (150 nA at fast_hot before the resize), and no row limits it.
 
@@ -853,6 +855,8 @@ Each current source, the copies and the mirror reach the input as their noise cu
      - 36.3 / 38.0
      - gain error mean ± 3σ −1.75 to +1.64 % (was −2.19 to +2.35 % after attempt 5), ICF margin 61.4° at sf_hot, follower margins 67.0°
 
+With the three blocks extracted the noise bench reads 36.3 µVrms at tt, 33.2 at slow_cold, 38.0 at fast_hot and 38.0 at sf_hot (``signoff run signoff/bulsia.toml``), so the stretch row is met at every corner with 2.0 µVrms to spare, and it has left the pending list. The gain error over the same run is −2.02 to +2.24 % at mean ± 3σ (slow_cold, sigma 0.70 %). Attempt 6 read −1.75 to +1.64 % on the schematic. The release switches of the summer (Enable edges) add devices to the netlist, so the same seeds now draw other samples, and the schematic at the present sizes reads −2.13 to +2.21 % over its 30 samples (``signoff sim signoff/bulsia.toml gain --corner slow_cold --samples 30 --at vicm=0.3 --schematic``), as the extracted blocks do; with 30 samples a sigma is known to about 13 %. The row keeps 0.26 % of margin. Over 200 samples at slow_cold the gain sigma is 0.67 % (``make cmrr_200``, the cmrr bench's end-point gain, three blocks extracted), so the 30-sample figure is not an unlucky draw: the copies at 45 by 6.6 µm hold the row with about 0.3 % to spare at slow_cold, less than the 0.75 % that attempt 6's draw showed.
+
 MS at L = 8 µm (twice the area at the same current) read 35.4 / 37.5 µVrms but was not taken: against the bias's 4 µm reference its current ratio moved from 2.79 to 3.50 over the corners. The induced gate noise of the drivers grows with their gate area, so attempt 5 stands near the least of 1/f and gate noise together.
 
 Loop gain over the output range
@@ -861,6 +865,32 @@ Loop gain over the output range
 With out at 0.15 V the out sink runs near weak inversion at 0.148 V of VDS, where its output conductance is at least 6 µS whatever its size, and its series power-down switch takes 2 mV more. Before the change below the ICF loop gain at fast_hot was 34.9 dB with out at 0.15 V against 45 dB at rest, so the incremental gain near that end was about 1.8 % low. The loop gain now comes from r_sb·gm_CS: the summer mirror is a low-voltage cascode mirror (mirror gates on sa, cascode gates on vbcp), so sa stays one VSG below vdd and the ML drains keep their headroom. vbcp comes from a replica of the cascode at a quarter of its size and current, lifted off vdd by two rppd units, so the mirror's VSD is 4 µA·40 kΩ (0.12 V at slow_cold, 0.17 V at tt, 0.22 V at fast_hot), which follows IB·R like every other bias.
 
 The loop bench opens the loop at out as before and then holds out at 0.15, 0.3 and 0.45 V with −15, 0 and +15 mV at the input, printing the return ratio at 10 Hz at each (t0_low, t0_mid, t0_high). Rows of the project's own hold it at 150 or more at rest and 100 or more at both ends at every corner.
+
+.. list-table:: ICF loop gain at 10 Hz (loop bench of ``signoff run signoff/bulsia.toml``, three blocks extracted)
+   :header-rows: 1
+
+   * - corner
+     - out 0.15 V
+     - out 0.3 V
+     - out 0.45 V
+   * - tt
+     - 948
+     - 1326
+     - 1535
+   * - slow_cold
+     - 1225
+     - 1564
+     - 1856
+   * - fast_hot
+     - 265
+     - 797
+     - 988
+   * - sf_hot
+     - 338
+     - 867
+     - 1025
+
+At fast_hot the low end now has 265 (48.5 dB) against 56 (34.9 dB) before, and the gain error mean there is +0.05 % at vicm 0.3 V against −0.64 %. THD at fast_hot is −76.1 dB against −64.8 dB.
 
 Enable edges
 ------------
@@ -890,7 +920,7 @@ Before the change below, out reached 1.117 V after en rose and 0.565 V after en 
 
 The summer now holds four things while en is low and for a few µs after it rises: the output device is cut (xsupply off), out is clamped to vref (xclamp on), sb is tied to sa (xpre on, with the weak pull-up xoff, 0.15 by 10 µm, lifting sb slowly while en is low) and the sink is off (xsinkoff off). All four are released at once when a timer runs out: en low charges a 0.9 pF gate capacitor (xtimecap) to vdd through xreset, and with en high xtimer, a 1/64 copy of an N unit on vbn, discharges it, so the release waits for the bias to stand; three inverters sharpen the edge into hold and ready. The timer draws no current once it has run out, and with en low its devices carry only leakage, which the en-low supply figure includes.
 
-.. list-table:: out through the enable edges, three blocks extracted (EXTRUN)
+.. list-table:: out through the enable edges, three blocks extracted (startup bench of ``signoff run signoff/bulsia.toml``)
    :header-rows: 1
 
    * - corner
@@ -898,9 +928,30 @@ The summer now holds four things while en is low and for a few µs after it rise
      - out, en rises (lowest / highest)
      - out valid after en falls
      - out valid after en rises
-EXTTABLE
+   * - tt
+     - 0.300 / 0.400 V
+     - 0.271 / 0.446 V
+     - 0.07 µs
+     - 4.8 µs
+   * - slow_cold
+     - 0.300 / 0.412 V
+     - 0.257 / 0.437 V
+     - 0.08 µs
+     - 8.8 µs
+   * - fast_hot
+     - 0.300 / 0.400 V
+     - 0.272 / 0.449 V
+     - 0.07 µs
+     - 3.0 µs
+   * - sf_hot
+     - 0.300 / 0.400 V
+     - 0.264 / 0.455 V
+     - 0.09 µs
+     - 3.7 µs
 
 On the schematic (a deck with the startup bench's edges, run outside the repository at the four corners) out stays within 0.256 to 0.455 V and is valid 0.07 to 0.09 µs after en falls and 3.0 (fast_hot) to 8.9 µs (slow_cold) after en rises.
+
+The timer holds the output only after en rises with the supply up. During a supply ramp with en tied to vdd, the timer runs out once vbn stands, while vdd is still below 1.14 V, and out then leaves vref: on a 100 µs ramp it reaches 0.70 V at tt and 0.85 V at slow_cold and dips to 0.19 V at fast_hot before vdd reaches its range (``make plots``, startup bench, extracted blocks). No row covers out below the supply range, and the datasheet tells the user to hold en low until vdd stands; a supply detector in the release was not tried.
 
 Design failures
 ---------------
@@ -984,6 +1035,9 @@ Top-level leg without a column
 
 Output through the enable edges
    out reached 1.117 V after en rose and 0.565 V after en fell at slow_cold (``signoff sim signoff/bulsia.toml startup --corner slow_cold``, extracted blocks), because the bias overshoots as it starts and the pull-up on sb kicked out through Cc as en fell. Fixed by holding the output device cut, out clamped to vref, sb at sa and the sink off until a timer on vbn runs out, and releasing all four at once (Enable edges, with the three attempts before it).
+
+Common-mode sweep stuck at 1 fA
+   With the release switches drawn, sample 20 of the cmrr bench at fast_hot (``make model_spread``, three blocks extracted) failed gmin and source stepping at its first point and ran for over 10 minutes in ngspice's transient fallback, where it was stopped; the same sample on the schematic solved in 7.2 s. An operating point at the default tolerances, found first, did not help: the sweep after it stuck at the same point, so the first point at abstol 1 fA on the extracted netlist was the fault. The bench now holds abstol at 1 pA with reltol and vntol as before: the sample solves in 7.7 s, the two tolerances of the bench differ by 0.0005 dB there, and the row moved from 70.501 to 70.498 dB (``signoff sim signoff/bulsia.toml cmrr --corner slow_cold --samples 30``).
 
 Startup probe on the extracted bias
 Startup probe on the extracted bias

@@ -161,12 +161,12 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
    * - RL-3
      - With the three blocks extracted, the cmrr row reads 48.2 dB at mean − 3σ of its 30 samples at slow_cold, against 50 dB. The drawing moved no DC figure (the nominal shift is −38.1 µV at out either way), but the extracted blocks list their devices finger by finger, so the same seeds draw other parts, and one of the 30 has almost no shift (147 dB), which lifts the dB sigma from about 10 to 14.6 dB. Over 200 samples of the same configuration the figure is 60.7 dB.
      - serious
-     - Not mended. Split by device group over the same samples, the shift sigma (71 to 88 µV at out) comes from MS, ML, MF and the summer mirror (33 to 38 µV each) and MD and MSU (21 to 23 µV), so no one group carries it, and the row needs the common-mode sensitivity of the whole input cell cut. The row stands in signoff/pending with its figure and the attempts recorded in the design notes.
+     - Split by device group over the same samples, the shift sigma (71 to 88 µV at out) came from MS, ML, MF and the summer mirror (33 to 38 µV each) and MD and MSU (21 to 23 µV), so no one group carried it; two attempts on the input cell are recorded in the design notes. The noise resize (R from 10 to 4 kΩ, the drivers at 1.5 IB) then took the shift sigma to 41.8 µV at out, and the row reads 70.5 dB at mean − 3σ over its 30 samples with the three blocks extracted; it has left the pending list.
      - cmrr bench, 30 samples in CI; ``make cmrr_200``
    * - RL-4
      - The locked offset row names no corners, and signoff samples a row without corners at the typical corner alone, so slow_cold, fast_hot and sf_hot were no longer judged for offset.
      - minor
-     - A row of the project's own (offset_every_corner) holds the same limit over 30 samples at each of the four corners: 1.64 to 1.71 mV.
+     - A row of the project's own (offset_every_corner) holds the same limit over 30 samples at each of the four corners: 1.64 to 1.71 mV at the time, 0.79 to 0.84 mV after the noise resize.
      - offset bench, 30 samples at four corners, both common modes
    * - RV-14
      - The ICF loop gain at fast_hot was 34.9 dB with out at 0.15 V (35.2 and 36.9 dB at ff and fs, 85 C, 1.14 V), against 45 dB at rest, because the out sink runs in triode there and its series switch takes 2 mV more. The incremental gain near that end was about 1.8 % low, the source of fast_hot's −0.64 % mean gain error and −64.8 dB THD. The design notes gave 115.
@@ -186,7 +186,7 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
    * - RV-17
      - The noise row's pending reason named 1/f noise, but 58.4 of the 65.5 µVrms at tt lay above 10 kHz (a white floor near 55 nV/√Hz), the table by device predated the resize, and no attempt on the circuit was recorded.
      - serious
-     - ``make noise_split`` gives the noise by group in two bands. Six attempts are recorded in the design notes: R 4 kΩ, a 6 kΩ divider, Cc 3 pF, the drivers at 1.5 IB with 2.25 times their first gate area. The row reads 36.3 µVrms at tt and 38.0 µVrms at sf_hot on the schematic.
+     - ``make noise_split`` gives the noise by group in two bands. Six attempts are recorded in the design notes: R 4 kΩ, a 6 kΩ divider, Cc 3 pF, the drivers at 1.5 IB with 2.25 times their first gate area. The row reads 36.3 µVrms at tt and 38.0 µVrms at sf_hot on the schematic and 33.2 to 38.0 µVrms over the four corners with the three blocks extracted, and has left the pending list.
      - noise bench (noise, stretch), every corner; make noise_split, outside CI
    * - RV-18
      - The offset row named three corners, so sf_hot never judged the offset, though the specification holds every row at every corner unless it says otherwise.

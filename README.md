@@ -18,39 +18,43 @@ bulsia is an indirect-current-feedback instrumentation amplifier for IHP SG13G2 
 | --- | --- | --- |
 | vdd | supply | 1.14 to 1.26 V |
 | vss | supply | ground and substrate |
-| en | input | high enables; low powers down, and out rests at vref through the divider |
+| en | input | high enables; low powers down, and out rests at vref, held there by a switch and the divider; out stays within 0.1 to 0.5 V through both edges, and is valid (within 5 mV) 0.09 µs after en falls and 8.8 µs after it rises at the slowest corner |
 | inp, inn | input | differential input, 0.3 to 0.45 V common mode, ±15 mV |
-| vref | input | 0.3 V reference from a source of 100 Ω or less; it sinks or sources up to 2.25 µA through the divider, and a 100 Ω source raises the gain by 0.15 % |
+| vref | input | 0.3 V reference from a source of 100 Ω or less; it sinks or sources up to 2.25 µA through the divider, and a 100 Ω source raises the gain by 0.15 %; while en is low, and until the release timer runs out a few µs after en rises, out is switched to vref, so vref also takes the charge that out's load and the Miller capacitor return at each edge of en |
 | out | output | v(vref) + 10·(v(inp) − v(inn)), 0.15 to 0.45 V into 2 pF |
 
 ## Results
 
-Every figure below comes from the three blocks extracted (Magic's netlists of gm_core, summer and bias, with the n-well junction of every driver added to gm_core's by layout/wells.py), on nominal devices except where a row takes mismatch samples. The run is `signoff run signoff/bulsia.toml` (verdict SIGNOFF OPEN, with the cmrr row on the pending list), except the 200-sample CMRR, which is `make cmrr_200`, and the function row of the whole amplifier drawn as one cell, which is `signoff run signoff/bulsia_drawn.toml` on the extracted top cell, top-level wiring included. The model row compares the real-number model, with its parameters from block simulations in the same run, against a transient of the whole amplifier on the extracted blocks. tt is 1.2 V, 27 C; the worst of tt, slow_cold (ss, 1.14 V, −40 C, wcs passives), fast_hot (ff, 1.26 V, 85 C, bcs passives) and sf_hot (slow NMOS, fast PMOS, 1.14 V, 85 C, bcs passives) is given beside it.
+Every figure below comes from the three blocks extracted (Magic's netlists of gm_core, summer and bias, with the n-well junction of every driver added to gm_core's by layout/wells.py), on nominal devices except where a row takes mismatch samples. The run is `signoff run signoff/bulsia.toml`, except the 200-sample CMRR, which is `make cmrr_200`, and the function row of the whole amplifier drawn as one cell, which is `signoff run signoff/bulsia_drawn.toml` on the extracted top cell, top-level wiring included. The model row compares the real-number model, with its parameters from block simulations in the same run, against a transient of the whole amplifier on the extracted blocks. tt is 1.2 V, 27 C; the worst of tt, slow_cold (ss, 1.14 V, −40 C, wcs passives), fast_hot (ff, 1.26 V, 85 C, bcs passives) and sf_hot (slow NMOS, fast PMOS, 1.14 V, 85 C, bcs passives) is given beside it.
 
 | figure | tt | worst corner | limit |
 | --- | --- | --- | --- |
-| gain, full-scale steps | 9.962 V/V | 9.940 V/V (fast_hot) | 9.5 to 10.5 |
-| gain, full-scale steps, extracted top cell (`bulsia_drawn.toml`) | 9.962 V/V | 9.940 V/V (fast_hot) | 9.5 to 10.5 (own row) |
-| gain error, mean − 3σ and mean + 3σ of 30 samples, vicm 0.3 / 0.45 V | −1.51, +0.69 / −1.20, +1.00 % | −1.80 % (slow_cold, 0.3 V) | ±2.5 % |
-| gain error sigma, 30 samples | 0.36 % | 0.50 % (slow_cold) | |
-| DC CMRR, mean − 3σ of 30 samples | | 48.2 dB (slow_cold) | ≥ 50 dB, missed (pending) |
-| DC CMRR, mean − 3σ of 200 samples (`make cmrr_200`) | | 60.7 dB (slow_cold) | ≥ 50 dB |
-| offset sigma, 30 samples at each corner | 1.70 mV | 1.71 mV (slow_cold, 0.3 V) | ≤ 6 mV |
-| −3 dB bandwidth, 2 pF | 2.92 MHz | 2.35 MHz (slow_cold) | ≥ 1 MHz |
-| ICF loop phase margin | 66.8° | 61.8° (sf_hot) | ≥ 50° |
-| input follower loop margin | 77.8° | 77.3° (slow_cold) | ≥ 50° |
-| output follower loop margin | 76.5° | 76.0° (slow_cold) | ≥ 50° |
-| least driver VSD, out at 0.15 and 0.45 V | 0.342 V | 0.271 V (sf_hot) | ≥ 0.2 V (own row) |
-| out after a 100 µs supply ramp, +10 mV held | 0.4001 V | 0.4004 V (sf_hot) | 0.35 to 0.45 V |
-| out after en returns high, supply up | 0.4001 V | 0.4004 V (sf_hot) | 0.35 to 0.45 V (own row) |
-| out with en low | 0.3000 V | 0.3005 V (sf_hot) | vref ± 5 mV (own row) |
+| gain, full-scale steps | 10.007 V/V | 10.002 V/V (fast_hot) | 9.5 to 10.5 |
+| gain, full-scale steps, extracted top cell (`bulsia_drawn.toml`) | DRAWN_TT | DRAWN_WORST | 9.5 to 10.5 (own row) |
+| gain error, mean − 3σ and mean + 3σ of 30 samples, vicm 0.3 / 0.45 V | −1.34, +1.59 / −1.23, +1.70 % | +2.24 % (slow_cold, 0.3 V) | ±2.5 % |
+| gain error sigma, 30 samples | 0.49 % | 0.70 % (slow_cold) | |
+| DC CMRR, mean − 3σ of 30 samples | | 70.5 dB (slow_cold) | ≥ 50 dB |
+| DC CMRR, mean − 3σ of 200 samples (`make cmrr_200`) | | 70.3 dB (slow_cold) | ≥ 50 dB |
+| offset sigma, 30 samples at each corner | 0.83 mV | 0.84 mV (slow_cold, 0.3 V) | ≤ 6 mV |
+| −3 dB bandwidth, 2 pF | 3.50 MHz | 2.89 MHz (slow_cold) | ≥ 1 MHz |
+| ICF loop phase margin | 65.6° | 59.3° (sf_hot) | ≥ 50° |
+| input follower loop margin | 70.1° | 69.0° (slow_cold) | ≥ 50° |
+| output follower loop margin | 67.5° | 66.6° (slow_cold) | ≥ 50° |
+| ICF loop gain at 10 Hz, out at 0.3 V | 1326 | 797 (fast_hot) | ≥ 150 (own row) |
+| ICF loop gain at 10 Hz, out held at 0.15 / 0.45 V | 948 / 1535 | 265 (fast_hot, 0.15 V) | ≥ 100 (own rows) |
+| least driver VSD, out at 0.15 and 0.45 V | 0.363 V | 0.303 V (sf_hot) | ≥ 0.2 V (own row) |
+| out after a 100 µs supply ramp, +10 mV held | 0.4001 V | 0.4001 V (fast_hot) | 0.35 to 0.45 V |
+| out after en returns high, supply up | 0.4001 V | 0.4001 V (fast_hot) | 0.35 to 0.45 V (own row) |
+| out with en low | 0.3000 V | 0.3000 V (fast_hot) | vref ± 5 mV (own row) |
+| out through both edges of en, lowest / highest | 0.271 / 0.446 V | 0.257 V (slow_cold) / 0.455 V (sf_hot) | 0.1 to 0.5 V (own rows) |
+| out valid (within 5 mV) after en rises / falls | 4.8 / 0.07 µs | 8.8 µs (slow_cold) / 0.09 µs (sf_hot) | |
 | start-up branch current, running | 0.02 nA | 1.5 nA (fast_hot) | ≤ 5 nA (own row) |
-| THD, 30 mVpp, 10 kHz | −81.0 dB | −64.8 dB (fast_hot) | ≤ −50 dB |
-| supply current | 124.2 µA | (row at tt only) | ≤ 160 µA |
-| input noise, 10 Hz to 1 MHz (stretch) | 65.5 µVrms | 69.7 µVrms (sf_hot) | ≤ 40 µVrms, missed |
-| real-number model gain against the transistors (model and extracted) | −0.038 % | +0.043 % (fast_hot) | ±0.5 % |
+| THD, 30 mVpp, 10 kHz | −84.0 dB | −76.1 dB (fast_hot) | ≤ −50 dB |
+| supply current | 145.4 µA | (row at tt only) | ≤ 160 µA |
+| input noise, 10 Hz to 1 MHz (stretch) | 36.3 µVrms | 38.0 µVrms (sf_hot) | ≤ 40 µVrms |
+| real-number model gain against the transistors (model and extracted) | −0.148 % | −0.150 % (sf_hot) | ±0.5 % |
 
-The drawn blocks are signed off one at a time as well, each with the rest of the amplifier from its schematics: gm_core (`signoff/gm_core.toml`, 163.4 by 211.0 µm, 34,488 µm²) holds its gain row at every corner and catches its planted layout fault, summer (`signoff/summer.toml`, 69.0 by 118.0 µm, 8,146 µm²) holds the ICF margin row, and bias (`signoff/bias.toml`, 67.6 by 82.1 µm, 5,555 µm²) the start-up row. The whole amplifier (`signoff/bulsia_drawn.toml`, 165.4 by 350.7 µm, 58,008 µm², picture in doc/bulsia_layout.png) is one top cell with the seven pins labelled on Metal4 at its left edge. Each block and the whole have no DRC error in the kit's deck and match their schematics in LVS. Their LU.b and wide-metal spacing figures (worst tie distance 14.35 µm against 20 µm, no short space) come from `make rules`, because signoff does not take them as rows (see the pending list). The run of the whole amplifier also plants two circuit faults (a divider unit tied to the wrong net, and a Miller capacitor at a twentieth of its area) and catches each at its row. The supply-ramp, crossing and 200-sample runs outside CI are recorded in doc/design_notes.rst.
+The drawn blocks are signed off one at a time as well, each with the rest of the amplifier from its schematics: gm_core (`signoff/gm_core.toml`, 163.4 by 211.0 µm, 34,488 µm²) holds its gain row at every corner and catches its planted layout fault, summer (`signoff/summer.toml`, 69.0 by 118.0 µm, 8,146 µm²) holds the ICF margin row, and bias (`signoff/bias.toml`, 67.6 by 82.1 µm, 5,555 µm²) the start-up row. The whole amplifier (`signoff/bulsia_drawn.toml`, 165.4 by 350.7 µm, 58,008 µm², picture in doc/bulsia_layout.png) is one top cell with the seven pins labelled on Metal4 at its left edge. Each block and the whole have no DRC error in the kit's deck and match their schematics in LVS. Their LU.b and wide-metal spacing figures (worst tie distance 18.1 µm against 20 µm, no short space) come from `make rules`, because signoff does not take them as rows (see the pending list). The run of the whole amplifier also plants two circuit faults (a divider unit tied to the wrong net, and a Miller capacitor at a twentieth of its area) and catches each at its row. The supply-ramp, crossing and 200-sample runs outside CI are recorded in doc/design_notes.rst.
 
 Every unmet figure and every part not built yet stands in [signoff/pending](signoff/pending), which CI prints. The design, its layout, its measurements and the design failures met so far are in doc/design_notes.rst, and the reviews in doc/design_review.rst.
 
