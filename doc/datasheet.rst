@@ -96,8 +96,8 @@ Electrical characteristics
      - A
    * - gain, full-scale steps, whole amplifier drawn
      - as above
-     - DRAWN_TT
-     - DRAWN_WORST
+     - 10.007 V/V
+     - 10.002 V/V (fast_hot)
      - 9.5 to 10.5 V/V (own row)
      - top level
      - H
@@ -271,8 +271,8 @@ Electrical characteristics
      - A, E
    * - gain error of the drawn core
      - as gain error, nominal devices
-     - −0.38 / −0.07 %
-     - −0.60 % (fast_hot, 0.3 V)
+     - +0.07 / +0.18 %
+     - +0.38 % (sf_hot, 0.45 V)
      - ±2.5 %
      - extracted
      - B

@@ -460,7 +460,7 @@ layout/summer.py and layout/bias.py draw the other two blocks in the manner of t
      - the 25 kΩ of the beta multiplier (S with the four H in parallel) and the lift unit's IB·R
      - the four shunt units and the S, L pair share one centroid
 
-The summer's only n-well and every n-well of the bias are on vdd, so neither block needs the junctions of layout/wells.py, and signoff simulates Magic's netlist of each. ``signoff run signoff/summer.toml`` and ``signoff run signoff/bias.toml`` find no DRC error in the kit's deck and an LVS match (summer 33 devices and 19 nets with its 8 ports, bias 26 devices and 14 nets after merging) and hold their rows at the four corners, each with that block alone extracted and the rest from their schematics: the ICF margin with the drawn summer is 67.5° at tt, 72.2° at slow_cold, 62.6° at fast_hot and 61.2° at sf_hot, 0.16 to 0.21° below the schematic summer (``signoff sim signoff/summer.toml loop --schematic``), and the output after the supply ramp with the drawn bias is 0.4001 V at tt and 0.4004 V at sf_hot. ``make rules`` reads a worst tie distance of 11.7 µm in the summer (the switch columns, with their upright ties) and 14.35 µm in the bias, and no short wide-line space in either.
+The summer's only n-well and every n-well of the bias are on vdd, so neither block needs the junctions of layout/wells.py, and signoff simulates Magic's netlist of each. ``signoff run signoff/summer.toml`` and ``signoff run signoff/bias.toml`` find no DRC error in the kit's deck and an LVS match (summer 33 devices and 19 nets with its 8 ports, bias 26 devices and 14 nets after merging) and hold their rows at the four corners, each with that block alone extracted and the rest from their schematics: the ICF margin with the drawn summer is 67.2° at tt, 72.0° at slow_cold, 62.4° at fast_hot and 60.8° at sf_hot, 0.23 to 0.29° below the schematic summer (``signoff sim signoff/summer.toml loop --schematic``), and the output after the supply ramp with the drawn bias is 0.4001 V at every corner (0.40012 to 0.40014 V). ``make rules`` reads a worst tie distance of 11.7 µm in the summer (the switch columns, with their upright ties) and 14.35 µm in the bias, and no short wide-line space in either.
 
 Extraction renumbers the devices, so the startup bench's probe of the start-up device (xkick) no longer names it in an extracted bias. benches/startup.py finds that device in the netlist that signoff supplies by its terminals (the one sg13_lv_nmos with its gate on nstart and its drain or source on vbp, since extraction may swap them), points the deck's probe at it and runs benches/startup.sp or benches/startup_ramp.sp as they stand, with any block that the netlist lacks taken from its schematic. On the schematic it gives the plain deck's figures to the last digit (tt), and on the extracted bias it finds X58.
 
@@ -469,7 +469,7 @@ Top level
 
 layout/bulsia.py places the three drawn blocks and wires them in one top cell, build/gds/bulsia.gds (165.4 by 350.7 µm, 58,008 µm²). The core sits on top, the summer below it with its sa trunk under the core's sa trunk, and the bias below the core's right half. A channel 20 µm high between them holds one Metal4 track a net (vss, en, vbn, vbc, vbp, sb, sa, out, vref, inn, inp, vdd), 0.4 µm wide at a 1.2 µm pitch and 2 µm wide for the supplies. Each block port is joined to its track by one Metal5 leg (0.3 µm, 1 µm and two vias for the supplies) dropped on the port's Metal4 trunk through Via4, in a column that no other leg and no Metal5 of a block comes near. The shortest trunks take their columns first. sa and sb reach the core's copy cascodes on adjacent tracks and neighbouring columns, and vbp, vbn and vbc run on adjacent tracks. The seven ports (vdd vss en inp inn vref out) run out to the left edge on their tracks, with a Metal4 pin and label at the end. The nets inside a block are labelled again in the top cell with their flat schematic names (xcore_xin_vap), so the extracted netlist of the whole amplifier keeps them and layout/wells.py, which reads the top cell's labels alone as signoff does, adds each driver well's junction there too. No net is routed twice: a block port's own label stays in its block, where it names nothing at the level above.
 
-``signoff run signoff/bulsia_drawn.toml`` finds no DRC error in the kit's deck on the whole amplifier, an LVS match against cells/bulsia.spice, and holds the function row on the whole extracted amplifier, top-level wiring included, at every corner (9.962 V/V at tt, 9.940 V/V at fast_hot). ``make rules`` reads 18.1 µm as the worst tie distance of the whole (in the core) and no short wide-line space. Antenna and density rules are not run, and extraction is capacitance only.
+``signoff run signoff/bulsia_drawn.toml`` finds no DRC error in the kit's deck on the whole amplifier, an LVS match against cells/bulsia.spice, and holds the function row on the whole extracted amplifier, top-level wiring included, at every corner (10.007 V/V at tt, 10.002 V/V at fast_hot). ``make rules`` reads 18.1 µm as the worst tie distance of the whole (in the core) and no short wide-line space. Antenna and density rules are not run, and extraction is capacitance only.
 
 .. list-table:: wiring capacitance of the nets between the blocks (Magic, total, with its part to vdd and vss), before and after the drawing
    :header-rows: 1
@@ -755,7 +755,7 @@ Supply current and the powered-down output
    The bias is constant-gm, so the supply current follows IB, and the specification limits it at tt alone. With en low the current is leakage, most of it through the four ML cascode branches of the ssf cells (vbc at vss), fed from the summer's sb pull-up and the sa mirror. The copies, now 198 µm² each, leak more than the first ones (150 nA at fast_hot before the resize), and no row limits it.
 
 Gain spread with common mode
-   With the first sizes the gain error at fast_hot moved from −0.58 % at vicm 0.3 V to +0.79 % at 0.45 V, because the short driver sat at 0.19 to 0.23 V of VSD, where its output conductance is 0.8 to 1.2 % of its gm. The halved driver width and the lower VGS of the wider MF give it 0.30 V or more at fast_hot, and the spread there is now −0.60 to −0.10 % (``signoff run signoff/gm_core.toml``, gain_error_drawn). At sf_hot, where the output cell's driver kept 0.146 V, it is −0.57 to +0.12 % against −0.53 to +2.04 % before.
+   With the first sizes the gain error at fast_hot moved from −0.58 % at vicm 0.3 V to +0.79 % at 0.45 V, because the short driver sat at 0.19 to 0.23 V of VSD, where its output conductance is 0.8 to 1.2 % of its gm. The halved driver width and the lower VGS of the wider MF give it 0.30 V or more at fast_hot, and the spread there is now −0.60 to −0.10 % (``signoff run signoff/gm_core.toml``, gain_error_drawn). At sf_hot, where the output cell's driver kept 0.146 V, it is −0.57 to +0.12 % against −0.53 to +2.04 % before. With the present sizes (drivers 180 by 1.5 µm at 1.5 IB, R 4 kΩ) the drawn core's nominal gain error reads +0.02 to +0.18 % at fast_hot and +0.04 to +0.38 % at sf_hot from vicm 0.3 to 0.45 V (``signoff run signoff/gm_core.toml`` in CI).
 
 Input noise
 -----------
@@ -965,7 +965,7 @@ Low DC loop gain
    The ICF loop had 37.7 dB of DC gain, against the 46 dB (200) of the plan, because the ML drains loaded sa and sb. The cascodes of the fix above raised it to 47.7 dB.
 
 Output at the rail when disabled
-   With en low, out rose to 1.198 V instead of resting at vref. The x nodes float once MSU and MS are off, leakage turns on ML, and sb drifts low enough to turn on the output device. Fixed by pulling vbc to vss in the bias (every ML branch is cut) and by a minimum PMOS in the summer that pulls sb to vdd while en is low. Out now rests at 0.299 V and the amplifier draws 27 nA.
+   With en low, out rose to 1.198 V instead of resting at vref. The x nodes float once MSU and MS are off, leakage turns on ML, and sb drifts low enough to turn on the output device. Fixed by pulling vbc to vss in the bias (every ML branch is cut) and by a minimum PMOS in the summer that pulls sb to vdd while en is low. That pull-up is now a weak 0.15 by 10 µm device, and sb is also tied to sa while held (Enable edges). Out now rests at 0.299 V and the amplifier draws 27 nA.
 
 CMRR from MF output conductance
    Before the cascodes the cmrr row read 45.8 dB (mean − 3σ of 30 samples at slow_cold). gSU + goF was 3.4 µS against the 0.27 µS of the plan, most of it MF. With MF cascoded the row reads 55.6 dB, and the input-referred shift sigma is 15 µV against a 10 µV budget. MSU (two P units, 0.5 to 1.5 µS) is now the larger part.
@@ -995,7 +995,7 @@ Common-mode sweep falling back to a transient operating point
    Three of 30 samples of the cmrr bench reached their operating point only through ngspice's transient fallback, at reltol 1e-6 and 1e-7. The bench made three sweeps, each solving from scratch, and the third was tightened past what the models converge at. The bench now makes one nested sweep of common mode and difference for each tolerance (1e-6, then 3e-7), so that only the first point of each solves from scratch. No sample falls back, and the figure moves by at most 0.014 dB between the two tolerances.
 
 Output below vref when disabled
-   With en low at fast_hot, out rested at 0.277 V, 23 mV below vref (``signoff sim signoff/bulsia.toml startup --corner fast_hot``, schematic). With vbn at vss, the two sink N units still leaked 66 nA each at ff, 85 C, and the divider carried that current from vref. Fixed with an NMOS switch (w = 8 µm, l = 0.13 µm, gate en) under the sink sources. With en low the stack leaks 2.6 nA a device and out rests within 0.13 mV of vref at every corner and crossing. With en high the switch drops 2 mV at 23 µA, and the gain error at fast_hot stays at −0.58 % and +0.79 %.
+   With en low at fast_hot, out rested at 0.277 V, 23 mV below vref (``signoff sim signoff/bulsia.toml startup --corner fast_hot``, schematic). With vbn at vss, the two sink N units still leaked 66 nA each at ff, 85 C, and the divider carried that current from vref. Fixed with an NMOS switch (w = 8 µm, l = 0.13 µm, gate en, now the release signal ready of Enable edges) under the sink sources. With en low the stack leaks 2.6 nA a device and out rests within 0.13 mV of vref at every corner and crossing. With en high the switch drops 2 mV at 23 µA, and the gain error at fast_hot stays at −0.58 % and +0.79 %.
 
 Bias start on a slow supply ramp
    A 10 ms supply ramp at slow_cold stopped ngspice at 5.63 ms with 'timestep too small' once the step could grow to several µs (``signoff sim benches/crossings.toml startup_ramp --corner slow_cold --at ramp=10m --at maxstep=5u --schematic``). At ss, −40 C the start-up holds vbp near 0.35 V, which leaves the P devices too little VSG, and lets go near 0.6 V of supply while vbn is still 0.05 V. The beta multiplier then comes up by its own regeneration, and its last rise (vbn from 0.15 to 0.33 V) takes about 2 µs at 0.643 V. With step limits from 3 to 20 µs, 11 of 16 runs stopped there, with vref from 10 Ω and from 100 Ω, and trapezoidal integration stopped in 5 of 8. The node that ngspice names moves between en, vref and an ssf va node as the step changes, so neither vref nor its source resistance is the cause. Fixed in the ramp bench, which holds the step to 200 ns over the whole run. Limits from 100 ns to 2 µs completed all 32 runs at slow_cold and at the ss, −40 C, 1.14 V, bcs crossing. The start-up circuit was not changed, because the bias reaches its operating point before every measurement in all 56 cases.
@@ -1039,7 +1039,6 @@ Output through the enable edges
 Common-mode sweep stuck at 1 fA
    With the release switches drawn, sample 20 of the cmrr bench at fast_hot (``make model_spread``, three blocks extracted) failed gmin and source stepping at its first point and ran for over 10 minutes in ngspice's transient fallback, where it was stopped; the same sample on the schematic solved in 7.2 s. An operating point at the default tolerances, found first, did not help: the sweep after it stuck at the same point, so the first point at abstol 1 fA on the extracted netlist was the fault. The bench now holds abstol at 1 pA with reltol and vntol as before: the sample solves in 7.7 s, the two tolerances of the bench differ by 0.0005 dB there, and the row moved from 70.501 to 70.498 dB (``signoff sim signoff/bulsia.toml cmrr --corner slow_cold --samples 30``).
 
-Startup probe on the extracted bias
 Startup probe on the extracted bias
    On an extracted bias the startup bench's device probe named no device, ngspice logged a failed measure and printed startup_branch_na empty (RL-1). Fixed with benches/startup.py, which finds the device by its terminals.
 

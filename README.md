@@ -25,12 +25,12 @@ bulsia is an indirect-current-feedback instrumentation amplifier for IHP SG13G2 
 
 ## Results
 
-Every figure below comes from the three blocks extracted (Magic's netlists of gm_core, summer and bias, with the n-well junction of every driver added to gm_core's by layout/wells.py), on nominal devices except where a row takes mismatch samples. The run is `signoff run signoff/bulsia.toml`, except the 200-sample CMRR, which is `make cmrr_200`, and the function row of the whole amplifier drawn as one cell, which is `signoff run signoff/bulsia_drawn.toml` on the extracted top cell, top-level wiring included. The model row compares the real-number model, with its parameters from block simulations in the same run, against a transient of the whole amplifier on the extracted blocks. tt is 1.2 V, 27 C; the worst of tt, slow_cold (ss, 1.14 V, −40 C, wcs passives), fast_hot (ff, 1.26 V, 85 C, bcs passives) and sf_hot (slow NMOS, fast PMOS, 1.14 V, 85 C, bcs passives) is given beside it.
+Every figure below comes from the three blocks extracted (Magic's netlists of gm_core, summer and bias, with the n-well junction of every driver added to gm_core's by layout/wells.py), on nominal devices except where a row takes mismatch samples. The run is `signoff run signoff/bulsia.toml` (verdict SIGNOFF PASS; the pending list holds only the two rule rows of gm_core.toml, where signoff can't take the figures), except the 200-sample CMRR, which is `make cmrr_200`, and the function row of the whole amplifier drawn as one cell, which is `signoff run signoff/bulsia_drawn.toml` on the extracted top cell, top-level wiring included. The model row compares the real-number model, with its parameters from block simulations in the same run, against a transient of the whole amplifier on the extracted blocks. tt is 1.2 V, 27 C; the worst of tt, slow_cold (ss, 1.14 V, −40 C, wcs passives), fast_hot (ff, 1.26 V, 85 C, bcs passives) and sf_hot (slow NMOS, fast PMOS, 1.14 V, 85 C, bcs passives) is given beside it.
 
 | figure | tt | worst corner | limit |
 | --- | --- | --- | --- |
 | gain, full-scale steps | 10.007 V/V | 10.002 V/V (fast_hot) | 9.5 to 10.5 |
-| gain, full-scale steps, extracted top cell (`bulsia_drawn.toml`) | DRAWN_TT | DRAWN_WORST | 9.5 to 10.5 (own row) |
+| gain, full-scale steps, extracted top cell (`bulsia_drawn.toml`) | 10.007 V/V | 10.002 V/V (fast_hot) | 9.5 to 10.5 (own row) |
 | gain error, mean − 3σ and mean + 3σ of 30 samples, vicm 0.3 / 0.45 V | −1.34, +1.59 / −1.23, +1.70 % | +2.24 % (slow_cold, 0.3 V) | ±2.5 % |
 | gain error sigma, 30 samples | 0.49 % | 0.70 % (slow_cold) | |
 | DC CMRR, mean − 3σ of 30 samples | | 70.5 dB (slow_cold) | ≥ 50 dB |
@@ -77,7 +77,7 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with OSDI, KL
 | `make picture` | redraws doc/gm_core_layout.png and doc/bulsia_layout.png from the built GDS |
 | `make cmrr_200`, `make crossings`, `make startup_ramps` | the runs outside CI: CMRR over 200 samples, the short benches at the seven crossings, and start-up from four supply ramps with two vref sources at every corner and crossing; each writes to build/runs/ |
 
-One offset run (one mismatch sample, 20 µs transient of the whole amplifier with the three blocks extracted) takes about 5.8 s of one core, and one cmrr run about 2.2 s. The model bench takes about 15 s of one core at each corner. The whole of CI (`bash .ci/run`, with `signoff run` on the five configurations, the gain row over 30 samples at four corners, the offset rows over 30 samples at four corners, the model bench and the two circuit faults) took 9 min 47 s on 8 cores (64 CPU-minutes) in a fresh clone with an empty HOME, so about 35 minutes are expected on 2 cores (estimated from the CPU time, not run).
+One offset run (one mismatch sample, two DC points of the whole amplifier with the three blocks extracted) takes about 5.7 s of one core, and one cmrr run about 8 s; the extracted blocks hold every finger as a device of its own, so most of that time is device evaluation. The model bench takes about 15 s of one core at each corner. The whole of CI (`bash .ci/run`, with `signoff run` on the five configurations, the gain and offset rows over 30 samples at four corners and both common modes, the cmrr row over 30 samples, the model bench and the three planted faults) took 15 min 52 s on 8 cores (5,942 CPU-seconds, 99 CPU-minutes) in a fresh clone with an empty HOME, so about 50 minutes are expected on 2 cores (estimated from the CPU time, not run).
 
 ## Layout of the repository
 
