@@ -170,11 +170,13 @@ for (name, terminals, _, _), level in zip(pairs, levels):
     if name == "xsupply":
         # two fingers under mos; its 4 um gate pin keeps it clear of the spine
         supply = size(summer, name)
-        short("pmos", *supply, logic_x + 1.5, level, *terminals, least=4.0)
-        band = min(0.8, (supply[0] / supply[2] - 1.0) / 2)
-        draw("Metal2", p_spines[2], level + 0.3, logic_x + 2.5, level + 0.3 + band)
-        logic += pya.DBox(logic_x + 1.19, level - 0.74, logic_x + 1.19 + width("pmos", *supply),
-                          level + supply[0] / supply[2])
+        supply_x = logic_x + 1.5
+        supply_finger = supply[0] / supply[2]
+        short("pmos", *supply, supply_x, level, *terminals, least=4.0)
+        supply_band = min(0.8, (supply_finger - 1.0) / 2)
+        draw("Metal2", p_spines[2], level + 0.3, supply_x + 1.0, level + 0.3 + supply_band)
+        logic += pya.DBox(supply_x - 0.31, level - 0.74, supply_x - 0.31 + width("pmos", *supply),
+                          level + supply_finger)
         continue
     on_spine = terminals[2] == "vdd"
     logic += narrow("pmos", *size(summer, name)[:2], logic_x if on_spine else logic_x + 3.0, level, *terminals,
@@ -314,17 +316,18 @@ if unwired:
     raise RuntimeError(f"nets with no trunk: {sorted(unwired)}")
 for name, y in trunks:
     y = wire(name, y)
+    if name not in PORTS:
+        continue
     # a port trunk with its drops in one column is too short for the via4 of the level above, so it grows to 2.5 um
     texts = [shape.text for shape in sheet.top.shapes(sheet.layout.layer(*LAYERS["Metal4.text"])).each()
              if shape.text.string == name]
     middle = texts[0].x * sheet.layout.dbu
     row = round(y / TRACK)
-    if name in PORTS and not all(other == name or middle + 1.85 < start or middle - 1.85 > end
-                                 for start, end, other in sheet.taken_rows.get(row, [])):
+    if not all(other == name or middle + 1.85 < start or middle - 1.85 > end
+               for start, end, other in sheet.taken_rows.get(row, [])):
         raise RuntimeError(f"no room to lengthen the {name} trunk")
-    if name in PORTS:
-        sheet.taken_rows[row].append((middle - 1.85, middle + 1.85, name))
-        draw("Metal4", middle - 1.25, y - 0.15, middle + 1.25, y + 0.15)
+    sheet.taken_rows[row].append((middle - 1.85, middle + 1.85, name))
+    draw("Metal4", middle - 1.25, y - 0.15, middle + 1.25, y + 0.15)
 
 # every port trunk needs 2 um of metal4 clear of metal5 for the via4 of the level above
 metal = pya.Region(sheet.top.begin_shapes_rec(sheet.layout.layer(*LAYERS["Metal4"]))).merged()
