@@ -7,37 +7,34 @@ BENCHES := function gain cmrr offset ac loop ssf startup thd supply headroom noi
 CROSSINGS := ss_cold_low_bcs,ff_hot_low,tt_bcs,tt_wcs,sf_cold_low,fs_hot_low,fs_cold_low
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout KLAYOUT_HOME=$(CURDIR)/build/klayout
 
-.PHONY: setup gds layout rules picture typical test unit model_test model_records model_params model_spread signoff pending cmrr_200 crossings startup_ramps plots noise_split
+.PHONY: setup gds layout rules picture typical test unit model_test model_records model_params model_spread signoff pending cmrr_200 crossings startup_ramps plots noise_split logic logic_test chopped
 
 setup:
 	@bash scripts/setup.sh
 
-# the top level places the blocks' GDS, so it is drawn last
+# layout/bulsia.py, which places the blocks' GDS in the top level, is not run while the blocks lack
+# the chopped-mode parts, because it wires every port of their schematics
 gds: setup
 	@mkdir -p build/gds build/klayout
-	@for cell in $(BLOCKS) bulsia; do \
+	@for cell in $(BLOCKS); do \
 	  echo "$(KLAYOUT_ENV) klayout -zz -r layout/$$cell.py"; \
 	  $(KLAYOUT_ENV) klayout -zz -r layout/$$cell.py || exit 1; \
 	done
 
-# magic's deck extracts no n-well junction, so wells.py adds one for each well to the netlists that signoff simulates.
-# extract runs with the wells entry empty, because with it set signoff copies that netlist instead of extracting.
+# the drawings of gm_core, summer and the top level lack the switches of the chopped mode, so gm_core
+# and the top level are not extracted (nor given their n-well junctions by layout/wells.py) until they
+# are drawn again; signoff/pending lists what that leaves open
 layout: gds
-	signoff extract -D wells= signoff/gm_core.toml gm_core
-	python3 layout/wells.py
-	signoff extract -D wells= signoff/bulsia_drawn.toml bulsia
-	python3 layout/wells.py --gds build/gds/bulsia.gds --netlist build/extracted/bulsia.spice --out build/wells/bulsia.spice
 
 # signoff drops the figures of a command bench that reads no netlist, so the rule figures gate here too
 rules: gds
-	@for cell in $(BLOCKS) bulsia; do \
+	@for cell in $(BLOCKS); do \
 	  echo "python3 layout/rules.py build/gds/$$cell.gds --check"; \
 	  python3 layout/rules.py build/gds/$$cell.gds --check || exit 1; \
 	done
 
 picture: gds
 	python3 layout/picture.py
-	python3 layout/picture.py build/gds/bulsia.gds doc/bulsia_layout.png --width 480 --outline gm_core --outline summer --outline bias
 
 # the whole amplifier at tt, every bench once, nominal devices
 # signoff sim drops a row's vicm points when --samples 0 is given, so offset names them again
@@ -128,7 +125,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: unit model_test rules signoff pending
+test: unit model_test logic_test rules signoff pending
 
 # runs outside CI, recorded in doc/design_notes.rst
 # the split names devices by their schematic names, so it runs on the schematic
@@ -150,3 +147,14 @@ plots: layout model_records
 	@python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q matplotlib
 	python3 doc/plots.py
 	python3 doc/plots.py model
+
+# abc hangs without TMPDIR and TERM
+logic:
+	TMPDIR=/tmp TERM=$${TERM:-dumb} yosys -q -c scripts/synth_chopclk.tcl
+
+logic_test: setup
+	python3 -m pytest -q -p no:cacheprovider tests/test_logic.py
+
+# the chopped rows at tt, outside CI: one run takes about 50 minutes of one core
+chopped: layout
+	-signoff sim benches/chopped.toml chop_gain chop_offset --corner tt --out build/runs/chopped

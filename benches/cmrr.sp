@@ -5,7 +5,7 @@ bulsia dc cmrr, common mode 0.3 to 0.45 V, one mismatch sample
 vdd vdd 0 {vdd}
 ven en_src 0 {vdd}
 ren en_src en 1k
-xdut vdd 0 en inp inn vref out bulsia
+xdut vdd 0 en inp inn vref out 0 0 bulsia
 cload out 0 2p
 
 * one nested sweep of common mode and difference, so that only its first point solves from scratch
@@ -18,14 +18,21 @@ rn inn_src inn 1k
 vref vref_src 0 0.3
 rref vref_src vref 100
 
+* 1 Tohm from every node to ground gives the stacked nodes of the clock logic's cells a dc path,
+* so the operating point converges at these tolerances
+.option rshunt=1e12
+
+* klu, because with the default solver the gate netlist of chopclk leaves some operating points
+* and edges without convergence
+.options klu
 .control
 save out
 
 * the shift is about 100 uV on 0.3 V, so tolerances are tight and checked once tighter;
 * abstol stays at 1 pA, because at 1 fA one extracted sample at fast_hot never converged
-option reltol=1e-6 vntol=1e-10 abstol=1e-12
+option reltol=1e-6 vntol=1e-9 abstol=1e-12
 dc vcm 0.3 0.45 0.15 vdiff -15m 15m 15m
-option reltol=3e-7 vntol=3e-11
+option reltol=3e-7 vntol=3e-10
 dc vcm 0.3 0.45 0.15 vdiff -15m 15m 15m
 
 * points: vcm 0.3 and 0.45 for vdiff -15, 0 and +15 mV

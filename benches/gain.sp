@@ -5,7 +5,7 @@ bulsia gain error, end points of the full-scale input
 vdd vdd 0 {vdd}
 ven en_src 0 {vdd}
 ren en_src en 1k
-xdut vdd 0 en inp inn vref out bulsia
+xdut vdd 0 en inp inn vref out 0 0 bulsia
 cload out 0 2p
 
 * dc end points: one sweep of the difference, so that only its first point solves from scratch
@@ -22,6 +22,9 @@ rref vref_src vref 100
 * iterations throw the rppd ends out of range, so gmin stepping no longer fails there
 .option rshunt=1e12
 
+* klu, because with the default solver the gate netlist of chopclk leaves some operating points
+* and edges without convergence
+.options klu
 .control
 save out inp inn
 dc vdiff -15m 15m 30m

@@ -7,9 +7,12 @@ ven en_src 0 {vdd}
 ren en_src en 1k
 
 * the nets of bulsia, with the loop opened at out
-xcore vdd 0 inp inn out_core vref sa sb vbp vbn vbc gm_core
-xsum vdd 0 en sa sb out vbn vref summer
+xcore vdd 0 inp inn out_core vref sa sb vbp vbn vbc p1 p2 m1 m2 corr_p corr_n gm_core
+xsum vdd 0 en sa sb out vbn vref m1n m2n summer
 xbias vdd 0 en vbp vbn vbc bias
+xclock vdd 0 0 0 en alive p1 p2 m1 m2 m1n m2n run chopclk
+xmonitor vdd 0 0 vbn en alive clkmon
+xrrl vdd 0 run out vref corr_p corr_n m1 m2 m1n m2n vbn rrl
 cload out 0 2p
 
 * probe: series source from out to out_core, current into out
@@ -24,6 +27,9 @@ rn inn_src inn 1k
 vref vref_src 0 0.3
 rref vref_src vref 100
 
+* klu and 1 Tohm from every node to ground, because without them the gate netlist of chopclk leaves
+* some operating points and edges without convergence
+.options klu rshunt=1e12
 .control
 save out vprobe#branch
 alter vprobe acmag=1

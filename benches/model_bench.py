@@ -90,9 +90,17 @@ def fixture(header, netlist, split, core_outputs):
         "vsup_bias vdd_bias 0 {vdd}",
         "ven en 0 {vdd}",
         "xbias vdd_bias 0 en vbp vbn vbc bias",
-        f"xcore vdd_core 0 inp inn out vref {core_outputs} vbp vbn vbc fb fb_div gm_core_split",
-        "xsum vdd_sum 0 en sa sb out vbn vref summer",
+        f"xcore vdd_core 0 inp inn out vref {core_outputs} vbp vbn vbc p1 p2 m1 m2 corr_p corr_n fb fb_div gm_core_split",
+        "xsum vdd_sum 0 en sa sb out vbn vref m1n m2n summer",
+        "* static mode: chop and clk low",
+        "vsup_chop vdd_chop 0 {vdd}",
+        "xclock vdd_chop 0 0 0 en alive p1 p2 m1 m2 m1n m2n run chopclk",
+        "xmonitor vdd_chop 0 0 vbn en alive clkmon",
+        "xrrl vdd_chop 0 run out vref corr_p corr_n m1 m2 m1n m2n vbn rrl",
         f"vref vref 0 {VREF}",
+        "* klu, 1 Tohm shunts and a low gmin, because the gate netlist of chopclk leaves some operating points",
+        "* without them (the powered-down one at slow_cold)",
+        ".options klu rshunt=1e12 gmin=1e-15",
         f"vfb fb 0 {VREF}",
         f"vp inp 0 {VCM}",
         f"vn inn 0 {VCM}",
@@ -106,7 +114,8 @@ def blocks_deck(header, netlist, split):
     both cells' outputs see the drain level that the mirror gives them.
     """
     measures = [("d", "i(vmeas_sb) - i(vmeas_sa)"), ("fbdiv", "v(fb_div) - v(vref)"),
-                ("core", "-i(vsup_core)"), ("sum", "-i(vsup_sum)"), ("bias", "-i(vsup_bias)")]
+                ("core", "-i(vsup_core)"), ("sum", "-i(vsup_sum)"), ("bias", "-i(vsup_bias)"),
+                ("chop", "-i(vsup_chop)")]
     lines = [
         "bulsia model, blocks driven one at a time",
         *fixture(header, netlist, split, "sa_core sb_core"),
@@ -151,7 +160,7 @@ def summer_deck(header, netlist, split, vdd):
         "alter ven 0",
     ]
     lines += operating_point("off", [("core", "-i(vsup_core)"), ("sum", "-i(vsup_sum)"),
-                                     ("bias", "-i(vsup_bias)"), ("out", "v(out)")])
+                                     ("bias", "-i(vsup_bias)"), ("chop", "-i(vsup_chop)"), ("out", "v(out)")])
     lines += ['echo "raw summer_done = 1"', ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -245,8 +254,8 @@ def cell_parameters(raw):
 
 
 def supply_parameters(raw, summer):
-    idd = sum(need(raw, "core_bal", "sum_bal", "bias_bal"))
-    idd_off = sum(need(summer, "core_off", "sum_off", "bias_off"))
+    idd = sum(need(raw, "core_bal", "sum_bal", "bias_bal", "chop_bal"))
+    idd_off = sum(need(summer, "core_off", "sum_off", "bias_off", "chop_off"))
     out_min, out_max = need(summer, "out_min", "out_max")
     if idd <= 0 or idd_off < 0:
         raise MeasureError(f"supply current {idd:.4g} A enabled, {idd_off:.4g} A off, is not plausible")

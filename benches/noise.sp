@@ -5,7 +5,7 @@ bulsia input-referred noise, 10 Hz to 1 MHz, from .noise
 vdd vdd 0 {vdd}
 ven en_src 0 {vdd}
 ren en_src en 1k noisy=0
-xdut vdd 0 en inp inn vref out bulsia
+xdut vdd 0 en inp inn vref out 0 0 bulsia
 cload out 0 2p
 
 * source resistors are kept noiseless so that only the amplifier is counted
@@ -17,6 +17,9 @@ rn inn_src inn 1k noisy=0
 vref vref_src 0 0.3
 rref vref_src vref 100 noisy=0
 
+* 1 Tohm from every node to ground, because the gate netlist of chopclk leaves some operating points
+* without it; the default solver stays, because klu breaks .noise
+.options rshunt=1e12
 .control
 noise v(out) vp dec 20 10 1meg 
 setplot noise2

@@ -5,7 +5,7 @@ bulsia input-referred noise by device, two bands
 vdd vdd 0 {vdd}
 ven en_src 0 {vdd}
 ren en_src en 1k noisy=0
-xdut vdd 0 en inp inn vref out bulsia
+xdut vdd 0 en inp inn vref out 0 0 bulsia
 cload out 0 2p
 
 * source resistors are kept noiseless so that only the amplifier is counted

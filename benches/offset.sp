@@ -5,7 +5,7 @@ bulsia input-referred offset, one mismatch sample
 vdd vdd 0 {vdd}
 ven en_src 0 {vdd}
 ren en_src en 1k
-xdut vdd 0 en inp inn vref out bulsia
+xdut vdd 0 en inp inn vref out 0 0 bulsia
 cload out 0 2p
 
 * dc points at zero input, then +15 mV for the gain, in one sweep
@@ -22,6 +22,9 @@ rref vref_src vref 100
 * iterations throw the rppd ends out of range, so gmin stepping no longer fails there
 .option rshunt=1e12
 
+* klu, because with the default solver the gate netlist of chopclk leaves some operating points
+* and edges without convergence
+.options klu
 .control
 save out vref inp inn
 dc vdiff 0 15m 15m

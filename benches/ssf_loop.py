@@ -109,7 +109,7 @@ def probe_core(text, top="gm_core"):
     """Return a gm_core_probe subcircuit: gm_core flat, with each MF gate moved to a port of its own.
 
     MF is the nmos whose gate is a cell's x net and whose drain, or source (extraction may swap
-    them), is that cell's va net or the far end of a cascode on va.
+    them), is that cell's va net or lies under a cascode on va and the series switch below it.
     """
     ports, body = flatten(text, top)
     parsed = [line.split() for line in body]
@@ -128,17 +128,20 @@ def probe_core(text, top="gm_core"):
             va_net, x_net = f"x{cell}_{va}", f"x{cell}_{x}"
             if x_net in ports:
                 raise MeasureError(f"{x_net} is a port of {top}; the probe needs it internal")
+            # the cascode on va, then the series switch that matches ch3
             feeds = {va_net}
-            for nodes in devices:
-                if va_net in (nodes[0], nodes[2]) and nodes[1] != x_net:
-                    feeds.add(nodes[2] if nodes[0] == va_net else nodes[0])
+            for _ in range(2):
+                for nodes in devices:
+                    for end, other in ((nodes[0], nodes[2]), (nodes[2], nodes[0])):
+                        if end in feeds and nodes[1] != x_net:
+                            feeds = feeds | {other}
             moved = 0
             for words, nodes in zip(parsed, found):
                 if nodes and nodes[1] == x_net and (nodes[0] in feeds or nodes[2] in feeds):
                     words[2] = x_net + "_mf"
                     moved += 1
             if moved == 0:
-                raise MeasureError(f"no MF device (nmos, gate {x_net}, drain on {va_net} or under a cascode on it) in {top}")
+                raise MeasureError(f"no MF device (nmos, gate {x_net}, drain on {va_net} or under a cascode and a switch on it) in {top}")
             probe_ports += [x_net, x_net + "_mf"]
     lines = [" ".join([".subckt", "gm_core_probe"] + ports + probe_ports)]
     lines += [" ".join(words) for words in parsed]
@@ -253,13 +256,19 @@ def deck(header, netlist, probe_text, vdd, folder):
         f"ven en_src 0 {vdd}",
         "ren en_src en 1k",
         "* the icf loop stays closed at dc and is opened above 1 khz, so fb is an ac ground",
-        "xcore vdd 0 inp inn out_divider vref_in sa sb vbp vbn vbc"
+        "xcore vdd 0 inp inn out_divider vref_in sa sb vbp vbn vbc p1 p2 m1 m2 corr_p corr_n"
         " in_xp in_xp_mf in_xn in_xn_mf out_xp out_xp_mf out_xn out_xn_mf gm_core_probe",
         "lopen out out_divider 1e3",
         "cground out_divider 0 1",
-        "xsum vdd 0 en sa sb out vbn vref_in summer",
+        "xsum vdd 0 en sa sb out vbn vref_in m1n m2n summer",
         "xbias vdd 0 en vbp vbn vbc bias",
+        "* static mode: chop and clk low",
+        "xclock vdd 0 0 0 en alive p1 p2 m1 m2 m1n m2n run chopclk",
+        "xmonitor vdd 0 0 vbn en alive clkmon",
+        "xrrl vdd 0 run out vref_in corr_p corr_n m1 m2 m1n m2n vbn rrl",
         "cload out 0 2p",
+        "* klu and 1 Tohm shunts, because the gate netlist of chopclk leaves some operating points without them",
+        ".options klu rshunt=1e12",
         "vcm cm 0 0.3",
         "vp inp_src cm dc 0 ac 0",
         "vn inn_src cm dc 0 ac 0",

@@ -6,7 +6,7 @@ bulsia start-up from a 100 us supply ramp with +10 mV held, then enable steps
 vdd vdd 0 pwl(0 0 100u {vdd})
 ven en_src 0 pwl(0 0 100u {vdd} 200u {vdd} 200.1u 0 260u 0 260.1u {vdd})
 ren en_src en 1k
-xdut vdd 0 en inp inn vref out bulsia
+xdut vdd 0 en inp inn vref out 0 0 bulsia
 cload out 0 2p
 
 vcm cm 0 0.3
@@ -17,6 +17,9 @@ rn inn_src inn 1k
 vref vref_src 0 0.3
 rref vref_src vref 100
 
+* klu, 1 Tohm from every node to ground and a tight trtol, because without them the gate netlist of
+* chopclk leaves some operating points and the release of en without convergence
+.options klu rshunt=1e12 trtol=1
 .control
 save out vdd vdd#branch xdut.xbias.ndeg xdut.xbias.nfoot @n.xdut.xbias.xkick.nsg13_lv_nmos[ids]
 tran 50n 400u uic

@@ -6,7 +6,7 @@ bulsia start-up from a supply ramp of any length, vref from a source resistance,
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 ven en_src 0 pwl(0 0 {ramp} {vdd} {ramp+100u} {vdd} {ramp+100.1u} 0 {ramp+160u} 0 {ramp+160.1u} {vdd})
 ren en_src en 1k
-xdut vdd 0 en inp inn vref out bulsia
+xdut vdd 0 en inp inn vref out 0 0 bulsia
 cload out 0 2p
 
 vcm cm 0 0.3
@@ -26,6 +26,9 @@ rmark mark 0 1
 .param maxstep=200n
 .tran {maxstep} {ramp+300u} 0 {maxstep} uic
 
+* klu, 1 Tohm from every node to ground and a tight trtol, because without them the gate netlist of
+* chopclk leaves some operating points and the release of en without convergence
+.options klu rshunt=1e12 trtol=1
 .control
 save out mark vdd xdut.xbias.ndeg xdut.xbias.nfoot @n.xdut.xbias.xkick.nsg13_lv_nmos[ids]
 run

@@ -5,7 +5,7 @@ bulsia thd at 30 mvpp differential, 10 khz, 2 pF
 vdd vdd 0 {vdd}
 ven en_src 0 {vdd}
 ren en_src en 1k
-xdut vdd 0 en inp inn vref out bulsia
+xdut vdd 0 en inp inn vref out 0 0 bulsia
 cload out 0 2p
 
 vcm cm 0 0.3
@@ -16,6 +16,9 @@ rn inn_src inn 1k
 vref vref_src 0 0.3
 rref vref_src vref 100
 
+* klu and 1 Tohm from every node to ground, because without them the gate netlist of chopclk leaves
+* some operating points and edges without convergence
+.options klu rshunt=1e12
 .control
 save out
 tran 10n 300u 100u 10n

@@ -1,12 +1,18 @@
-.subckt summer vdd vss en sa sb out vbn vref
+.subckt summer vdd vss en sa sb out vbn vref m1n m2n
 
 * pmos mirror, cascoded
 xmirror_a1 na sa vdd vdd sg13_lv_pmos w=30u l=1.5u ng=2 $ gm/id 16 at tt, vsg 0.50 V at ss -40 C
 xmirror_a2 na sa vdd vdd sg13_lv_pmos w=30u l=1.5u ng=2 $ split for common centroid
 xmirror_b1 nb sa vdd vdd sg13_lv_pmos w=30u l=1.5u ng=2 $ matches the sa side
 xmirror_b2 nb sa vdd vdd sg13_lv_pmos w=30u l=1.5u ng=2 $ matches the sa side
-xcasc_a sa vbcp na vdd sg13_lv_pmos w=30u l=0.5u ng=2 $ same vsd on both mirror sides
-xcasc_b sb vbcp nb vdd sg13_lv_pmos w=30u l=0.5u ng=2 $ r_sb times its gm*ro, for the loop gain at the ends of the output range
+xcasc_a sa vbcp ca vdd sg13_lv_pmos w=30u l=0.5u ng=2 $ same vsd on both mirror sides
+xcasc_b sb vbcp cb vdd sg13_lv_pmos w=30u l=0.5u ng=2 $ r_sb times its gm*ro, for the loop gain at the ends of the output range
+
+* ch4: the mirror sides swap below the cascodes, so their mismatch is chopped and sa, sb never are
+xstraight_a na m1n ca vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ small for its charge, which reaches sb; 1 kohm, 20 mv of mirror vsd at tt
+xstraight_b nb m1n cb vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ matches xstraight_a, so both sides lose the same vsd
+xcross_a na m2n cb vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ matches xstraight_a
+xcross_b nb m2n ca vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ matches xstraight_a
 
 * cascode bias, a replica of the cascode lifted off vdd by ib*2r
 xlift_1 vdd nlift1 vss rppd w=1u l=77.6u $ rppd unit

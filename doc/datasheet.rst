@@ -43,6 +43,12 @@ Pins
    * - out
      - output
      - v(vref) + 10·(v(inp) − v(inn))
+   * - chop
+     - input
+     - high selects the chopped mode; tie low for the static mode, which the figures below describe
+   * - clk
+     - input
+     - chopping clock, 16 MHz ±10 %, fchop = clk/16; may be tied low while chop is low
 
 Operating conditions
 --------------------
@@ -74,7 +80,7 @@ The figures below are given at four corners. tt is tt devices, 1.2 V, 27 C. slow
 Electrical characteristics
 --------------------------
 
-"Extracted" means the three blocks (gm_core, summer and bias) from their extracted layouts, and "top level" the extracted top cell with its wiring between the blocks. Nominal devices unless samples are named. The runs are listed after the table.
+The figures of this section were measured before the switches of the chopped mode were added to gm_core and summer, with the three blocks (gm_core, summer and bias) extracted, in the runs listed after the table; "top level" means the extracted top cell with its wiring between the blocks. The README gives the static-mode figures of the present circuit, on the schematics of gm_core and summer with the bias extracted, and the chopped-mode figures at tt. Nominal devices unless samples are named. The runs are listed after the table.
 
 .. list-table::
    :header-rows: 1

@@ -953,6 +953,103 @@ On the schematic (a deck with the startup bench's edges, run outside the reposit
 
 The timer holds the output only after en rises with the supply up. During a supply ramp with en tied to vdd, the timer runs out once vbn stands, while vdd is still below 1.14 V, and out then leaves vref: on a 100 µs ramp it reaches 0.70 V at tt and 0.85 V at slow_cold and dips to 0.19 V at fast_hot before vdd reaches its range (``make plots``, startup bench, extracted blocks). No row covers out below the supply range, and the datasheet tells the user to hold en low until vdd stands; a supply detector in the release was not tried.
 
+Chopped mode
+------------
+
+With chop high, CH1 chops inp and inn and CH2 chops fb and vref at the inputs of the two cells, CH3 demodulates the copy currents between each ML and its cascode, and CH4 swaps the two sides of the summer mirror below its cascodes. The offsets of both cells and of the mirror then appear at out as a square wave at fchop = clk/16 = 1 MHz, which the ripple-reduction loop (RRL) cancels at its source. With chop low every switch passes straight (p1, m1 high), the RRL is cut and the amplifier is the static one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - file
+     - contents
+   * - chopper
+     - cells/chopper.spice
+     - four NMOS switches, w = 2 µm, l = 0.13 µm, placed at CH1, CH2 and CH3
+   * - CH3 partner
+     - cells/ssf.spice
+     - an always-on copy of the CH3 switch between each MF and its cascode, so that MF loses the VDS that ML loses and the copy ratio holds
+   * - CH2 vref input
+     - cells/gm_core.spice
+     - three rppd units in parallel (6.7 kΩ) between vref and CH2, near R1 ∥ R2 of the divider at fb
+   * - CH4
+     - cells/summer.spice
+     - four PMOS switches, w = 2 µm, l = 0.13 µm, on m1n and m2n, between the mirror drains and the cascode sources
+   * - RRL
+     - cells/rrl.spice
+     - MIM-coupled sense of out against vref into PMOS cascode sources, a demodulator of PMOS switches on m1n and m2n, an NMOS mirror chopped below its cascodes, a 1.35 pF integrator and a PMOS pair with a 2 µA tail that sources the correction into the input cell's ML drains; a timer holds the integrator at zero for about 1.3 µs after run rises
+   * - clkmon
+     - cells/clkmon.spice
+     - two capacitors, one reset while clk is high and one while it is low, each bled by 50 nA from vbn; alive falls about 2 µs after clk stops in either state, and while en is low
+   * - chopclk
+     - rtl/chopclk.sv, cells/chopclk.spice
+     - synchroniser for chop's rising edge, ripple divider by 16, break-before-make p1/p2 and make-before-break m1/m2 from cross-coupled gates with delay cells; the gate netlist is written by ``make logic`` (Yosys)
+
+The first switches (ideal phases, w = 2 µm at CH1 and CH2, w = 8 µm at CH4, no resistor at CH2's vref input) left 1.64 mVpp of edge glitches at out with no offset (``signoff sim`` of a scratch bench with ideal phases, tt, schematic). The glitch of the output cell grew in proportion to the width of CH2 (0.40, 0.81, 1.65 and 3.40 mVpp at 0.5, 1, 2 and 4 µm) and hardly with CH3's, so it was CH2's charge, which fb (6 kΩ) and vref (100 Ω) took back at different rates. A resistor near the divider's impedance at the vref input cut it to 0.45 mVpp (0.52 at 3 kΩ, 0.66 at 9 kΩ). CH4's glitch also grew with its width (0.13, 0.31, 0.63 and 1.09 mVpp at 1, 2, 4 and 8 µm), because its charge reaches sb through the cascode. At 2 µm it costs 21 mV of mirror VSD at tt (104 mV left at slow_cold). With both changes the ideal-phase bench read 0.58 mVpp at tt, 0.43 at slow_cold and 0.83 at fast_hot.
+
+In the static mode the nominal figures barely moved: offset 7.1 µV and gain 9.9912 V/V at tt and vicm 0.3 V, against 5.6 µV and 9.9919 before the switches (``signoff sim`` of the offset bench, schematic, all four corners within 5 µV and 0.03 %). The stretch noise row reads 38.3 µVrms at tt (36.3 before), 40.1 at fast_hot and 40.4 at sf_hot, from the input switches and the 6.7 kΩ at CH2's vref input.
+
+Chopped figures
+~~~~~~~~~~~~~~~
+
+The chopped benches run the whole amplifier with chopclk's gate netlist on the kit's standard-cell SPICE, clk at 16 MHz through 1 kΩ with 2 ns edges, and chop rising at 0.2 µs from the static mode. They come from ``make chopped`` (``signoff sim benches/chopped.toml``), at tt, nominal devices, schematics of gm_core, summer, rrl and clkmon and the extracted bias. One run of 24 µs took about 50 minutes of one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - limit
+   * - chop_function, vicm 0.3 V
+     - 10.078 V/V
+     - 9.5 to 10.5
+   * - chop_gain_error, vicm 0.3 V
+     - +0.78 %
+     - ±1.5 %
+   * - chop_offset, nominal, vicm 0.3 V
+     - 8.0 µV
+     - ±60 µV (mean ± 3σ of 10 samples, not run)
+   * - chop_ripple, nominal, vicm 0.3 V
+     - 2.91 mVpp
+     - ≤ 1 mV
+   * - chop_supply, vicm 0.3 V
+     - 148.2 µA
+     - ≤ 150 µA
+
+The +0.78 % agrees with the plan's 4·fchop·(τ_out − τ_in) term. The run at vicm 0.45 V stopped at 3.9 µs with a timestep too small. Out's one-period mean is within 50 µV (input-referred) of its final value 1 µs after chop rises, and the ripple falls from 5.5 mVpp in the first 2 µs to 2.9 mVpp by about 10 µs, where it stays. With full-scale input the ripple is 17 to 23 mVpp, so the glitches grow with the signal. The RRL on its own, in a stand-in with the amplifier as a behavioural plant (−25 mV at out per µA of correction, 3 MHz), gives 45.0 to 46.8 dB of suppression at ±1.5 µA of offset current at tt, a ±1.97 µA range, 0.13 mVpp of ripple of its own and 2.45 µA of supply. At fast_hot it gives 42 to 44 dB, and at slow_cold its range is ±1.25 µA.
+
+The ripple row stays unmet after three attempts: the CH2 vref resistor (1.64 to 0.45 mVpp for the output cell), CH4 at 2 µm (0.58 to 0.83 mVpp over three corners with ideal phases), and the whole amplifier with the real logic and the RRL (2.91 mVpp). The rise from 0.58 to 2.91 mVpp between ideal and real phases was not taken apart.
+
+Simulation with the gate netlist
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With chopclk's gate netlist in the amplifier, ngspice stopped many transients with a timestep too small at clock edges and at the release after en rises, and could not find some operating points. Each was tried on the bench concerned (``signoff sim`` of scratch copies).
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - what was tried
+     - result
+   * - chopped transient
+     - gmin 1e-15, 1e-14; trap; gear with maxord 2; cshunt 1e-16; rshunt 1e12; reltol 1e-3; klu
+     - every one stopped within 4 µs
+   * - chopped transient
+     - gear, gmin 1e-15, trtol 1
+     - runs, at about 130 s of one core per µs; one of three runs stopped at 3.9 µs
+   * - static benches (function, supply at slow_cold; startup at the release of en; the model bench's powered-down point at slow_cold)
+     - klu with rshunt 1e12, trtol 1 in the startup decks, and gmin 1e-15 in the model bench
+     - these benches run at the four corners
+   * - noise at slow_cold
+     - rshunt 1e12; gmin 1e-15; klu, which ngspice refuses for .noise
+     - no operating point; the stretch row stands on the pending list
+   * - cmrr sweep at reltol 1e-6
+     - rshunt 1e12; op first; itl and stepping counts; klu; vntol 1e-9 and 1e-8; gmin 1e-11; abstol 1 nA; en from an ideal source; chopclk's en tied to vdd
+     - klu with vntol 1e-9 solves tt, fast_hot and sf_hot (108.2, 104.3 and 102.4 dB, nominal, tolerance change under 0.003 dB); slow_cold, the row's corner, finds no operating point
+
+In a bench of one nor2b and two flip-flops of the kit (clk through 1 kΩ, 2 ns edges, trap, reltol 1e-4) the transient stopped at 104.6 ns, and passed with 0.5 ns edges, with a buffer before the gate, with gear or with trtol 1. The cmrr row at slow_cold stands on the pending list with these attempts.
+
 Design failures
 ---------------
 
@@ -1041,4 +1138,13 @@ Common-mode sweep stuck at 1 fA
 
 Startup probe on the extracted bias
    On an extracted bias the startup bench's device probe named no device, ngspice logged a failed measure and printed startup_branch_na empty (RL-1). Fixed with benches/startup.py, which finds the device by its terminals.
+
+CH2 charge at unequal impedances
+   The output cell's glitch at each chop edge was 1.64 mVpp at zero input, because fb takes CH2's charge back through 6 kΩ and vref through 100 Ω. Fixed with 6.7 kΩ at CH2's vref input (Chopped mode).
+
+Chopped mirror charge into sb
+   CH4 at w = 8 µm put 1.09 mVpp on out at each edge through the sb cascode. Cut to 0.31 mVpp with w = 2 µm, at 21 mV of mirror VSD (Chopped mode).
+
+Gate netlist in ngspice
+   With chopclk's gate netlist in the amplifier, transients stopped with a timestep too small and the cmrr sweep found no operating point at slow_cold. The static benches now use klu and 1 TΩ shunts (trtol 1 in the startup decks, gmin 1e-15 in the model bench), and the chopped ones gear, gmin 1e-15 and trtol 1. The cmrr row and the noise stretch row at slow_cold are still open (Chopped mode, Simulation with the gate netlist).
 

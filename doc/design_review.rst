@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who had no part in it and read only the requirements and the plan. They worked concrete cases through it at the worst corners and reported the faults they could show. A second reading of the plan later added DR-11. The cascodes that the first simulations called for (DR-12) changed the architecture, and that change was reviewed the same way, by a reviewer who read only the requirements, the plan and the change (DR-13, DR-14). The first circuit was then reviewed on the schematic at its corners (RV-1 to RV-7), and the amplifier with its drawn and extracted core over mismatch and at the skewed process corners (RV-8 to RV-13). Drawing the summer, the bias and the top level turned up RL-1 to RL-4, and a review of the noise, the loop gain over the output range, the enable edges and the model found RV-14 to RV-18. Each finding below keeps its failing case, its severity, what was done and the bench or run that covers it. Runs marked outside CI are recorded in the design notes when they are made.
+The plan was reviewed before any circuit existed, by reviewers who had no part in it and read only the requirements and the plan. They worked concrete cases through it at the worst corners and reported the faults they could show. A second reading of the plan later added DR-11. The cascodes that the first simulations called for (DR-12) changed the architecture, and that change was reviewed the same way, by a reviewer who read only the requirements, the plan and the change (DR-13, DR-14). The first circuit was then reviewed on the schematic at its corners (RV-1 to RV-7), and the amplifier with its drawn and extracted core over mismatch and at the skewed process corners (RV-8 to RV-13). Drawing the summer, the bias and the top level turned up RL-1 to RL-4, a review of the noise, the loop gain over the output range, the enable edges and the model found RV-14 to RV-18, and the review of the plan's chopped mode found DR-24 to DR-28. Each finding below keeps its failing case, its severity, what was done and the bench or run that covers it. Runs marked outside CI are recorded in the design notes when they are made.
 
 .. list-table::
    :header-rows: 1
@@ -193,3 +193,29 @@ The plan was reviewed before any circuit existed, by reviewers who had no part i
      - minor
      - The locked limits now give the offset row no corners, and they are copied unchanged. signoff samples a row without corners at tt alone (RL-4), so the row of the project's own, offset_every_corner, holds the same limit over 30 samples at each of the four corners.
      - offset bench, 30 samples, four corners, both common modes
+   * - DR-24
+     - The RRL stayed powered in the static mode with its AC-coupled sense and no DC feedback, so its integrator would run its own offset to a rail and inject the full correction range (about ±7.4 mV at the input), and the start-up rows would fail. With clk stopped and chop high the phases froze, some states with both input switches open.
+     - serious
+     - chopclk forces p1 and m1 high and run low asynchronously when chop, en or the clock monitor's alive falls. The RRL holds its integrator at zero correction and cuts its pair while run is low. Gaps and overlaps come from gate delays, so every frozen state is valid, and clkmon drops alive about 2 µs after clk stops.
+     - every static bench with the chopping circuits present and chop low (make test); make logic_test (clk stopping, chop falling at every phase); chop_return row not built yet
+   * - DR-25
+     - Gating the out sink at its gate would bring back RV-4 (out 23 mV below vref with en low), and no sink gives T0 ≥ 150 at out 0.15 V.
+     - serious
+     - The series switch stays, and the loop gain comes from r_sb·gm_CS of the cascoded mirror (RV-14).
+     - loop bench (loop_gain_rest, loop_gain_low_end, loop_gain_high_end) and startup bench (startup_disabled), every corner
+   * - DR-26
+     - CH3 at sa and sb would short sb to sa for every make-before-break overlap and open the ICF loop, and the RRL's 35 dB was short of the 39 to 43 dB that the worst sample and the correction range need.
+     - serious
+     - CH3 sits between each ML and its cascode (cells/gm_core.spice), CH4 below the cascodes of the summer mirror, gaps and overlaps under a nanosecond come from gate delays, and the RRL is sized for 45 dB.
+     - chop_offset bench (chop_ripple, make chopped, outside CI); the row stands unmet at 2.91 mVpp on the pending list
+   * - DR-27
+     - Chopped rows at 80 samples with 50 µs of RRL settling each would take 60 to 100 CPU-minutes on top of CI, and ±60 µV at the input is only twice ngspice's default tolerance at out.
+     - serious
+     - The chopped benches set vntol 1e-7 and their own options. One chopped run with chopclk's gate netlist took about 50 CPU-minutes (24 µs simulated, trtol 1), far more than the plan's estimate, so the chopped rows run outside CI (benches/chopped.toml, make chopped) and stand on the pending list. The preset near the final state is not built yet, and the figures have not yet been checked at tighter tolerances.
+     - make chopped, outside CI; CI time in the README
+   * - DR-28
+     - The first noise split could not be met, because the cells' R alone gave 18.2 to 19.9 µVrms and the divider 17.3.
+     - serious
+     - The split with R near 4 kΩ, Cc 3 pF and a 6 kΩ divider (RV-17). The chopped mode adds the input switches and the 6.7 kΩ at CH2's vref input, so the stretch row reads 38.3 µVrms at tt on the schematic.
+     - noise bench (noise, stretch), every corner
+

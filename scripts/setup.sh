@@ -7,6 +7,7 @@ command -v make >/dev/null || missing_apt+=(make)
 command -v ngspice >/dev/null || missing_apt+=(ngspice)
 command -v klayout >/dev/null || missing_apt+=(klayout)
 command -v iverilog >/dev/null || missing_apt+=(iverilog)
+command -v yosys >/dev/null || missing_apt+=(yosys)
 if [ ${#missing_apt[@]} -gt 0 ]; then
   apt-get update -qq
   DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${missing_apt[@]}"

@@ -82,8 +82,8 @@ def test_standin_gives_its_figures_back(tmp_path):
     assert figures["cm_uvv"] == pytest.approx(1000, rel=1e-3)
     assert figures["pole_mhz"] == pytest.approx(POLE / 1e6, rel=0.02)
     # the mirror carries the sa current twice, and sa gives up gi * vos at balance
-    assert figures["idd_ua"] == pytest.approx(50 + 2 * (16 - 0.1) + 20 + 8 + 0.006, rel=1e-4)
-    assert figures["idd_off_na"] == pytest.approx(6, rel=0.01)
+    assert figures["idd_ua"] == pytest.approx(50 + 2 * (16 - 0.1) + 20 + 8 + 0.006 + 0.004, rel=1e-4)
+    assert figures["idd_off_na"] == pytest.approx(10, rel=0.01)
     # out = 0.3 - gout (rout || rdiv) (v(sb) - 0.6), with sb driven from 0 to vdd
     assert figures["out_min_v"] == pytest.approx(0.3 - 0.6 * 1.4e-3 * 10e3 * 200e3 / 210e3, abs=0.01)
     assert figures["out_max_v"] == pytest.approx(0.3 + 0.6 * 1.4e-3 * 10e3 * 200e3 / 210e3, abs=0.01)

@@ -174,7 +174,7 @@ def test_extracted_deck_probes_the_device_found(tmp_path, name):
 def test_bias_alone_gets_every_other_block_once(tmp_path, name):
     text, _ = startup.startup_deck(name, header(tmp_path), case("extracted.spice"))
     found = definitions(text, read_case("extracted.spice"))
-    assert set(found) == {"bulsia", "gm_core", "ssf", "divider", "summer", "bias"}
+    assert set(found) == {"bulsia", "gm_core", "ssf", "divider", "chopper", "summer", "bias", "rrl", "clkmon", "chopclk"}
     assert set(found.values()) == {1}
     assert f".include {case('extracted.spice')}" in text.splitlines()
 
@@ -183,7 +183,7 @@ def test_netlist_of_every_block_gets_the_top_level_alone(tmp_path):
     netlist = write(tmp_path / "cells.spice", read_case("blocks.spice") + read_case("extracted.spice"))
     text, _ = startup.startup_deck("startup", header(tmp_path), netlist)
     found = definitions(text, read_case("blocks.spice"), read_case("extracted.spice"))
-    assert set(found) == {"bulsia", "gm_core", "summer", "bias"}
+    assert set(found) == {"bulsia", "gm_core", "summer", "bias", "rrl", "clkmon", "chopclk"}
     assert set(found.values()) == {1}
 
 

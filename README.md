@@ -1,6 +1,6 @@
 # bulsia
 
-bulsia is an indirect-current-feedback instrumentation amplifier for IHP SG13G2 with a fixed gain of 10 V/V. It senses a laser-bias shunt at 0.3 to 0.45 V of common mode with ±15 mV full scale, and drives 0.15 to 0.45 V into 2 pF around a 0.3 V reference, from 1.14 to 1.26 V and −40 to 85 C. Two equal super-source-follower (SSF) transconductors compare the input with a tenth of the output, a current-mirror summing stage with a class-A output closes the loop, and a constant-gm beta multiplier biases both. Every block is transistor level, from sg13_lv MOS, rppd resistors and a cmim capacitor. Each of the three blocks (the core of both SSF cells and the divider, the summer and the bias) is drawn with the kit's KLayout PCells by a script of its own, a fourth script places and wires them into one top cell with seven labelled pins, and every row is judged with the three blocks extracted. A real-number SystemVerilog model (model/bulsia.sv) serves the chip's simulations, with its parameters taken from block simulations at each corner. The [datasheet](doc/datasheet.rst) gives every figure with its conditions, source and run.
+bulsia is an indirect-current-feedback instrumentation amplifier for IHP SG13G2 with a fixed gain of 10 V/V. It senses a laser-bias shunt at 0.3 to 0.45 V of common mode with ±15 mV full scale, and drives 0.15 to 0.45 V into 2 pF around a 0.3 V reference, from 1.14 to 1.26 V and −40 to 85 C. Two equal super-source-follower (SSF) transconductors compare the input with a tenth of the output, a current-mirror summing stage with a class-A output closes the loop, and a constant-gm beta multiplier biases both. Every block is transistor level, from sg13_lv MOS, rppd resistors and cmim capacitors, except the chopping clock logic, which is SystemVerilog synthesised onto the kit's standard cells and simulated as their SPICE. A second, chopped mode (pin chop) chops both transconductors and the summer mirror at 1 MHz and cancels the residual offset with a ripple-reduction loop. The core, the summer and the bias are drawn with the kit's KLayout PCells by a script of their own, but the drawings of the core and the summer do not yet hold the switches of the chopped mode, so those two blocks are judged from their schematics and the bias from its extraction. A real-number SystemVerilog model (model/bulsia.sv) serves the chip's simulations, with its parameters taken from block simulations at each corner. The [datasheet](doc/datasheet.rst) gives every figure with its conditions, source and run.
 
 ```
   inp ─┐
@@ -22,6 +22,8 @@ bulsia is an indirect-current-feedback instrumentation amplifier for IHP SG13G2 
 | inp, inn | input | differential input, 0.3 to 0.45 V common mode, ±15 mV |
 | vref | input | 0.3 V reference from a source of 100 Ω or less; it sinks or sources up to 2.25 µA through the divider, and a 100 Ω source raises the gain by 0.15 %; while en is low, and until the release timer runs out a few µs after en rises, out is switched to vref, so vref also takes the charge that out's load and the Miller capacitor return at each edge of en |
 | out | output | v(vref) + 10·(v(inp) − v(inn)), 0.15 to 0.45 V into 2 pF |
+| chop | input | high selects the chopped mode; its rising edge is synchronised to clk, and its falling edge returns the amplifier to the static mode at once; tie low for the static mode |
+| clk | input | chopping clock, 16 MHz ±10 %; fchop = clk/16; must run while chop is high, and the amplifier returns to the static mode about 2 µs after it stops; may be tied low while chop is low |
 
 ## Results
 
@@ -60,15 +62,18 @@ Every unmet figure and every part not built yet stands in [signoff/pending](sign
 
 ## Use
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with OSDI, KLayout with the kit's PCell library, Icarus Verilog (for the model), Python 3 with the klayout module and numpy (matplotlib for `make plots` alone), and `signoff`, the sign-off command installed on the machine. `signoff` judges every row of the specification over the corners and mismatch samples, and every drawn block's DRC and LVS; only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that fails stands on the pending list.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with OSDI, KLayout with the kit's PCell library, Icarus Verilog (for the model and the testbench of chopclk), Yosys (for `make logic`), Python 3 with the klayout module and numpy (matplotlib for `make plots` alone), and `signoff`, the sign-off command installed on the machine. `signoff` judges every row of the specification over the corners and mismatch samples, and every drawn block's DRC and LVS; only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that fails stands on the pending list.
 
 | command | what it does |
 | --- | --- |
-| `make gds` | draws gm_core, summer and bias into build/gds/, then places and wires them into build/gds/bulsia.gds |
-| `make layout` | draws every block and the top level, extracts gm_core and the whole amplifier with `signoff extract`, and writes build/wells/gm_core.spice and build/wells/bulsia.spice, Magic's netlists with the junction of every n-well, which signoff simulates |
+| `make gds` | draws gm_core, summer and bias into build/gds/; the top level (layout/bulsia.py) is not drawn while the blocks lack the chopped-mode parts |
+| `make layout` | draws every block; gm_core and the top level are not extracted while their drawings lack the chopped-mode parts |
+| `make logic` | synthesises rtl/chopclk.sv with Yosys onto the kit's standard cells and writes cells/chopclk.spice |
+| `make logic_test` | runs the self-checking Icarus testbench of chopclk, and checks that it fails on each broken copy in tests/logic/broken/ |
+| `make chopped` | runs the chopped benches of benches/chopped.toml at tt (outside CI, about 50 minutes of one core a run) |
 | `make typical` | draws the blocks, then runs every bench once at tt on nominal devices and prints its figures (the main job) |
 | `make rules` | measures LU.b and the wide-metal spacing rules on each drawn block and on the whole amplifier, and fails on a broken rule |
-| `make test` | sets up, runs the tests of the measurement code, the model's testbench (`make model_test`), `make rules`, `signoff run` on each configuration in signoff/, and prints signoff/pending; this is what CI runs |
+| `make test` | sets up, runs the tests of the measurement code, the model's testbench (`make model_test`), the testbench of chopclk (`make logic_test`), `make rules`, `signoff run` on each configuration in signoff/, and prints signoff/pending; this is what CI runs |
 | `make model_test` | compiles the model with its self-checking testbench in Icarus, checks that every bad parameter file in tests/cases/model is refused, and runs the model with each spread file against the statistics it came from |
 | `make model_params` | runs the model bench at the four corners and writes model/params |
 | `make model_spread` | runs the offset and cmrr benches over 30 mismatch samples at the four corners, writes their statistics to model/params/spread, and derives a parameter file at mean − 3σ and one at mean + 3σ of the offset and common-mode terms for each corner |
@@ -83,10 +88,11 @@ One offset run (one mismatch sample, two DC points of the whole amplifier with t
 
 | folder | contents |
 | --- | --- |
-| cells/ | one hand-written SPICE subcircuit a block: ssf, divider, summer, bias, and the levels above them (gm_core, bulsia) |
+| cells/ | one SPICE subcircuit a block: ssf, divider, chopper, summer, bias, rrl, clkmon, and the levels above them (gm_core, bulsia), hand-written; chopclk.spice, the gate netlist of the chopping clock, generated by `make logic` |
+| rtl/ | chopclk.sv and its edge generators, the chopping clock logic in SystemVerilog |
 | layout/ | draw.py, the drawing helpers that the block scripts share; gm_core.py, summer.py and bias.py, which draw each block from the sizes in its schematic; bulsia.py, which places the three blocks and wires the top level; wells.py, which adds every n-well's junction to an extracted netlist; rules.py, which measures LU.b and the wide-metal spacing rules on a GDS; picture.py, which draws the layout pictures in doc/ |
-| benches/ | ngspice decks, one a row of the specification (headroom.sp holds the drivers' VSD, a row of the project's own), ssf_loop.py (the follower-loop probe), startup.py (the startup decks on any netlist of the bias, with the start-up device found by its terminals), model_bench.py (the model's parameters from block simulations and its comparison with the transistors), startup_ramp.sp and crossings.toml for the runs outside CI |
+| benches/ | ngspice decks, one a row of the specification (headroom.sp holds the drivers' VSD, a row of the project's own), ssf_loop.py (the follower-loop probe), startup.py (the startup decks on any netlist of the bias, with the start-up device found by its terminals), model_bench.py (the model's parameters from block simulations and its comparison with the transistors), chop_offset.sp and chop_gain.sp, the chopped benches, with chop_post.py, which measures their waveforms, and chopped.toml, which holds their rows; startup_ramp.sp and crossings.toml for the runs outside CI |
 | model/ | bulsia.sv, the real-number model; tb/, its testbenches; params/, its parameters at tt, slow_cold, fast_hot and sf_hot, generated by `make model_params`; params/spread/, the mismatch samples, their statistics and the low and high parameter files of each corner, generated by `make model_spread`; spread.py, which writes and checks them; records.py, the figures of the model records |
-| signoff/ | bulsia.toml (the whole amplifier, every row, with the three blocks extracted), gm_core.toml, summer.toml and bias.toml (each drawn block alone), bulsia_drawn.toml (the whole amplifier drawn as one cell), the locked limits that bulsia.toml and gm_core.toml include, and the pending list |
-| tests/ | tests of the measurement code on stand-in amplifiers and small layouts with known figures (inputs in tests/cases/), and the planted faults (tests/faults/) |
+| signoff/ | bulsia.toml (the whole amplifier, every row, with the bias extracted and the other blocks from their schematics), gm_core.toml, summer.toml and bias.toml (each drawn block alone), bulsia_drawn.toml (the whole amplifier drawn as one cell), the locked limits that bulsia.toml and gm_core.toml include, and the pending list |
+| tests/ | tests of the measurement code on stand-in amplifiers and small layouts with known figures (inputs in tests/cases/), the planted faults (tests/faults/), and the Icarus testbench of chopclk with its broken copies (tests/logic/) |
 | doc/ | the datasheet, design notes, the design review, the plots and plots.py, which generates them (the layout picture comes from layout/picture.py) |
