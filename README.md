@@ -27,36 +27,30 @@ bulsia is an indirect-current-feedback instrumentation amplifier for IHP SG13G2 
 
 ## Results
 
-Every figure below comes from the three blocks extracted (Magic's netlists of gm_core, summer and bias, with the n-well junction of every driver added to gm_core's by layout/wells.py), on nominal devices except where a row takes mismatch samples. The run is `signoff run signoff/bulsia.toml` (verdict SIGNOFF PASS; the pending list holds only the two rule rows of gm_core.toml, where signoff can't take the figures), except the 200-sample CMRR, which is `make cmrr_200`, and the function row of the whole amplifier drawn as one cell, which is `signoff run signoff/bulsia_drawn.toml` on the extracted top cell, top-level wiring included. The model row compares the real-number model, with its parameters from block simulations in the same run, against a transient of the whole amplifier on the extracted blocks. tt is 1.2 V, 27 C; the worst of tt, slow_cold (ss, 1.14 V, −40 C, wcs passives), fast_hot (ff, 1.26 V, 85 C, bcs passives) and sf_hot (slow NMOS, fast PMOS, 1.14 V, 85 C, bcs passives) is given beside it.
+The static-mode figures below come from `signoff run signoff/bulsia.toml` in a fresh clone (the run of `.ci/run`, verdict SIGNOFF OPEN on the pending list's cmrr row), with chop and clk tied low and the chopping circuits present, on the schematics of gm_core, summer, rrl and clkmon, chopclk's gate netlist and the extracted bias. Nominal devices except where a row takes mismatch samples. tt is 1.2 V, 27 C; the worst of tt, slow_cold (ss, 1.14 V, −40 C, wcs passives), fast_hot (ff, 1.26 V, 85 C, bcs passives) and sf_hot (slow NMOS, fast PMOS, 1.14 V, 85 C, bcs passives) is given beside it, with the tt figure where a bench was also run at tt alone (`signoff sim signoff/bulsia.toml BENCH --corner tt`).
 
 | figure | tt | worst corner | limit |
 | --- | --- | --- | --- |
-| gain, full-scale steps | 10.007 V/V | 10.002 V/V (fast_hot) | 9.5 to 10.5 |
-| gain, full-scale steps, extracted top cell (`bulsia_drawn.toml`) | 10.007 V/V | 10.002 V/V (fast_hot) | 9.5 to 10.5 (own row) |
-| gain error, mean − 3σ and mean + 3σ of 30 samples, vicm 0.3 / 0.45 V | −1.34, +1.59 / −1.23, +1.70 % | +2.24 % (slow_cold, 0.3 V) | ±2.5 % |
-| gain error sigma, 30 samples | 0.49 % | 0.70 % (slow_cold) | |
-| DC CMRR, mean − 3σ of 30 samples | | 70.5 dB (slow_cold) | ≥ 50 dB |
-| DC CMRR, mean − 3σ of 200 samples (`make cmrr_200`) | | 70.3 dB (slow_cold) | ≥ 50 dB |
-| offset sigma, 30 samples at each corner | 0.83 mV | 0.84 mV (slow_cold, 0.3 V) | ≤ 6 mV |
-| −3 dB bandwidth, 2 pF | 3.50 MHz | 2.89 MHz (slow_cold) | ≥ 1 MHz |
-| ICF loop phase margin | 65.6° | 59.3° (sf_hot) | ≥ 50° |
-| input follower loop margin | 70.1° | 69.0° (slow_cold) | ≥ 50° |
-| output follower loop margin | 67.5° | 66.6° (slow_cold) | ≥ 50° |
-| ICF loop gain at 10 Hz, out at 0.3 V | 1326 | 797 (fast_hot) | ≥ 150 (own row) |
-| ICF loop gain at 10 Hz, out held at 0.15 / 0.45 V | 948 / 1535 | 265 (fast_hot, 0.15 V) | ≥ 100 (own rows) |
-| least driver VSD, out at 0.15 and 0.45 V | 0.363 V | 0.303 V (sf_hot) | ≥ 0.2 V (own row) |
-| out after a 100 µs supply ramp, +10 mV held | 0.4001 V | 0.4001 V (fast_hot) | 0.35 to 0.45 V |
-| out after en returns high, supply up | 0.4001 V | 0.4001 V (fast_hot) | 0.35 to 0.45 V (own row) |
-| out with en low | 0.3000 V | 0.3000 V (fast_hot) | vref ± 5 mV (own row) |
-| out through both edges of en, lowest / highest | 0.271 / 0.446 V | 0.257 V (slow_cold) / 0.455 V (sf_hot) | 0.1 to 0.5 V (own rows) |
-| out valid (within 5 mV) after en rises / falls | 4.8 / 0.07 µs | 8.8 µs (slow_cold) / 0.09 µs (sf_hot) | |
-| start-up branch current, running | 0.02 nA | 1.5 nA (fast_hot) | ≤ 5 nA (own row) |
-| THD, 30 mVpp, 10 kHz | −84.0 dB | −76.1 dB (fast_hot) | ≤ −50 dB |
-| supply current | 145.4 µA | (row at tt only) | ≤ 160 µA |
-| input noise, 10 Hz to 1 MHz (stretch) | 36.3 µVrms | 38.0 µVrms (sf_hot) | ≤ 40 µVrms |
-| real-number model gain against the transistors (model and extracted) | −0.148 % | −0.150 % (sf_hot) | ±0.5 % |
+| gain, full-scale steps | 10.006 V/V | 9.962 V/V (fast_hot) | 9.5 to 10.5 |
+| gain error, mean ± 3σ of 30 samples, both common-mode ends | | −2.03 to +2.24 % (slow_cold, 0.45 V) | ±2.5 % |
+| DC CMRR, mean − 3σ of 30 samples | 108.2 dB (nominal) | not measured at slow_cold (no operating point, see the pending list) | ≥ 50 dB |
+| offset sigma, 30 samples at each corner | 0.92 mV | 0.93 mV (slow_cold, 0.3 V) | ≤ 6 mV |
+| −3 dB bandwidth, 2 pF | | 3.20 MHz (slow_cold) | ≥ 1 MHz |
+| ICF loop phase margin | | 58.2° (sf_hot) | ≥ 50° |
+| input / output follower loop margin | | 69.1° / 68.6° (slow_cold) | ≥ 50° |
+| ICF loop gain at 10 Hz, out at 0.3 V | | 633 (fast_hot) | ≥ 150 (own row) |
+| ICF loop gain at 10 Hz, out held at 0.15 / 0.45 V | | 204 / 810 (fast_hot) | ≥ 100 (own rows) |
+| least driver VSD, out at 0.15 and 0.45 V | | 0.302 V (sf_hot) | ≥ 0.2 V (own row) |
+| out after a 100 µs supply ramp, +10 mV held | 0.4001 V | 0.3998 V (fast_hot) | 0.35 to 0.45 V |
+| out with en low | 0.3000 V | 0.3000 V (sf_hot) | vref ± 5 mV (own row) |
+| out through both edges of en, lowest / highest | | 0.257 / 0.432 V (slow_cold) | 0.1 to 0.5 V (own rows) |
+| start-up branch current, running | | 1.5 nA (fast_hot) | ≤ 5 nA (own row) |
+| THD, 30 mVpp, 10 kHz | −85.3 dB | −72.3 dB (fast_hot) | ≤ −50 dB |
+| supply current, static mode | 145.7 µA | (row at tt only) | ≤ 160 µA |
+| input noise, 10 Hz to 1 MHz (stretch) | 38.3 µVrms | 40.4 µVrms (sf_hot); not measured at slow_cold | ≤ 40 µVrms |
+| real-number model gain against the transistors | −0.147 % | −0.147 % (tt) | ±0.5 % |
 
-The drawn blocks are signed off one at a time as well, each with the rest of the amplifier from its schematics: gm_core (`signoff/gm_core.toml`, 163.4 by 211.0 µm, 34,488 µm²) holds its gain row at every corner and catches its planted layout fault, summer (`signoff/summer.toml`, 69.0 by 118.0 µm, 8,146 µm²) holds the ICF margin row, and bias (`signoff/bias.toml`, 67.6 by 82.1 µm, 5,555 µm²) the start-up row. The whole amplifier (`signoff/bulsia_drawn.toml`, 165.4 by 350.7 µm, 58,008 µm², picture in doc/bulsia_layout.png) is one top cell with the seven pins labelled on Metal4 at its left edge. Each block and the whole have no DRC error in the kit's deck and match their schematics in LVS. Their LU.b and wide-metal spacing figures (worst tie distance 18.1 µm against 20 µm, no short space) come from `make rules`, because signoff does not take them as rows (see the pending list). The run of the whole amplifier also plants two circuit faults (a divider unit tied to the wrong net, and a Miller capacitor at a twentieth of its area) and catches each at its row. The supply-ramp, crossing and 200-sample runs outside CI are recorded in doc/design_notes.rst.
+The bias is signed off on its own (`signoff/bias.toml`, 67.6 by 82.1 µm, 5,555 µm², SIGNOFF PASS): no DRC error, LVS clean and its start-up row at every corner. The drawings of gm_core and summer predate the chopped-mode switches, so their LVS fails and their configurations stand open on the pending list, and the top level is not drawn. The run of the whole amplifier also plants two circuit faults (a divider unit tied to the wrong net, and a Miller capacitor at a twentieth of its area) and catches each at its row. Figures measured before the chopped mode, with the three blocks extracted, are in the datasheet and the design notes.
 
 ### Chopped mode
 
@@ -94,7 +88,7 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with OSDI, KL
 | `make picture` | redraws doc/gm_core_layout.png and doc/bulsia_layout.png from the built GDS |
 | `make cmrr_200`, `make crossings`, `make startup_ramps` | the runs outside CI: CMRR over 200 samples, the short benches at the seven crossings, and start-up from four supply ramps with two vref sources at every corner and crossing; each writes to build/runs/ |
 
-One offset run (one mismatch sample, two DC points of the whole amplifier with the three blocks extracted) takes about 5.7 s of one core, and one cmrr run about 8 s; the extracted blocks hold every finger as a device of its own, so most of that time is device evaluation. The model bench takes about 15 s of one core at each corner. The whole of CI (`bash .ci/run`, with `signoff run` on the five configurations, the gain and offset rows over 30 samples at four corners and both common modes, the cmrr row over 30 samples, the model bench and the three planted faults) took 15 min 52 s on 8 cores (5,942 CPU-seconds, 99 CPU-minutes) in a fresh clone with an empty HOME, so about 50 minutes are expected on 2 cores (estimated from the CPU time, not run).
+One offset run (one mismatch sample, two DC points of the whole amplifier with the chopping circuits present) takes about 8 s of one core, and one chopped run of 24 µs about 50 minutes. The whole of CI (`bash .ci/run`, with `signoff run` on the five configurations, the gain and offset rows over 30 samples at four corners and both common modes, the cmrr row over 30 samples, the model bench and the planted faults) passed in 25 min 51 s on 8 cores (10,585 CPU-seconds, 176 CPU-minutes) in a fresh clone with an empty HOME. That is over the 120 CPU-minutes that CI must keep to, and stands on the pending list.
 
 ## Layout of the repository
 
