@@ -18,13 +18,9 @@ rn inn_src inn 1k
 vref vref_src 0 0.3
 rref vref_src vref 100
 
-* 1 Tohm from every node to ground gives the stacked nodes of the clock logic's cells a dc path,
-* so the operating point converges at these tolerances
-.option rshunt=1e12
-
-* klu, because with the default solver the gate netlist of chopclk leaves some operating points
-* and edges without convergence
-.options klu
+* klu and 1 Tohm from every node to ground, because without them the gate netlist of chopclk leaves
+* the first point without convergence; at slow_cold it still finds none (see signoff/pending)
+.options klu rshunt=1e12
 .control
 save out
 

@@ -134,7 +134,7 @@ def probe_core(text, top="gm_core"):
                 for nodes in devices:
                     for end, other in ((nodes[0], nodes[2]), (nodes[2], nodes[0])):
                         if end in feeds and nodes[1] != x_net:
-                            feeds = feeds | {other}
+                            feeds.add(other)
             moved = 0
             for words, nodes in zip(parsed, found):
                 if nodes and nodes[1] == x_net and (nodes[0] in feeds or nodes[2] in feeds):
