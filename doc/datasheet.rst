@@ -1,7 +1,7 @@
 bulsia datasheet
 ================
 
-bulsia is an indirect-current-feedback instrumentation amplifier for IHP SG13G2 with a fixed gain of 10 V/V. It senses a shunt at 0.3 to 0.45 V of common mode with ±15 mV full scale and drives 0.15 to 0.45 V into 2 pF around a 0.3 V reference. Two equal super-source-follower (SSF) transconductors convert the input and a tenth of the output into currents, a current-mirror summing stage compares them, and a class-A output closes the loop, so the gain is set by a 9:1 rppd divider. A constant-gm beta multiplier biases every stage. The amplifier is built from sg13_lv MOS, rppd resistors and one cmim capacitor. Every block is drawn and the three are placed and wired in one top cell (165.4 by 350.7 µm, 58,008 µm²) with seven labelled pins on Metal4. The figures come from the three extracted blocks, with the junction of every n-well added.
+bulsia is an indirect-current-feedback instrumentation amplifier for IHP SG13G2 with a fixed gain of 10 V/V. It senses a shunt at 0.3 to 0.45 V of common mode with ±15 mV full scale and drives 0.15 to 0.45 V into 2 pF around a 0.3 V reference. Two equal super-source-follower (SSF) transconductors convert the input and a tenth of the output into currents, a current-mirror summing stage compares them, and a class-A output closes the loop, so the gain is set by a 9:1 rppd divider. A constant-gm beta multiplier biases every stage. The amplifier is built from sg13_lv MOS, rppd resistors and one cmim capacitor. The bias is drawn and matches its schematic. The drawings of gm_core and summer predate the chopped-mode parts and fail LVS, and no top cell is delivered yet (see Layout). The electrical characteristics come from the three blocks as drawn before the chopped mode, extracted with the junction of every n-well added. Figures of run K (see Runs) are of the present circuit.
 
 Block diagram
 -------------
@@ -227,7 +227,7 @@ The figures of this section were measured before the switches of the chopped mod
      - extracted
      - A
    * - out valid after en falls / rises
-     - as above; the last time out stands more than 5 mV from where it settles
+     - as above; the last time out stands more than 5 mV from where it settles; the present circuit's are in Enable
      - 0.07 / 4.8 µs
      - 0.09 µs (sf_hot) / 8.8 µs (slow_cold)
      - none
@@ -288,7 +288,7 @@ The supply current row holds at tt alone, so a figure above 160 µA at another c
 Enable
 ------
 
-While en is low, and for a few µs after it rises, the summer holds its output device cut, out switched to vref, its output node sb tied to sa and its sink off. A timer that the bias current runs (a 0.9 pF gate charged to vdd while en is low and discharged by a 1/64 copy of an N unit once en is high) releases all four at once, so the loop takes over from a bias that already stands. out stays within 0.257 to 0.455 V through both edges at every corner, and is valid (within 5 mV of where it settles) 0.07 to 0.09 µs after en falls and 3.0 µs (fast_hot), 3.7 µs (sf_hot), 4.8 µs (tt) and 8.8 µs (slow_cold) after en rises (run A, extracted). A comparator on out should ignore it for 9 µs after en rises.
+While en is low, and for a few µs after it rises, the summer holds its output device cut, out switched to vref, its output node sb tied to sa and its sink off. A timer that the bias current runs (a 0.9 pF gate charged to vdd while en is low and discharged by a 1/64 copy of an N unit once en is high) releases all four at once, so the loop takes over from a bias that already stands. Before the chopped-mode circuits, out stayed within 0.257 to 0.455 V through both edges at every corner and was valid (within 5 mV of where it settles) 0.07 to 0.09 µs after en falls (run A, extracted). In the present circuit out is valid 7.8 µs (tt), 8.6 µs (slow_cold), 10.6 µs (fast_hot) and 12.7 µs (sf_hot) after en rises (run K, nominal devices). It is not yet valid 9 µs after en rises at fast_hot and sf_hot, so a comparator on out should ignore it for 13 µs after en rises. Mismatch samples and the crossings of the ranges were not run for this figure.
 
 While vdd ramps up with en tied to it, out is not held once the bias has started: the release timer lets go while vdd is still below its range, and on a 100 µs ramp out reaches 0.70 V at tt (60 µs into the ramp) and 0.85 V at slow_cold (76 µs), and dips to 0.19 V at fast_hot (36 µs), before it settles at its level well before the ramp ends (run G, extracted; no row limits out below 1.14 V of supply). Hold en low until vdd is within its range where out must stay near vref during power-up.
 
@@ -300,85 +300,54 @@ Supply current and powered-down output
 
    * - corner
      - supply current, enabled (run C)
-     - supply current, en low (run A)
+     - supply current, en low (run K)
      - out, en low (run A)
      - supply current of the model, enabled / en low (run E)
    * - tt
      - 145.4 µA
-     - 68 nA
+     - 85 nA
      - 0.30000 V
      - 147.2 µA / 56 nA
    * - slow_cold
      - 94.0 µA
-     - 5.1 nA
+     - 8.4 nA
      - 0.30000 V
      - 95.5 µA / 4.8 nA
    * - fast_hot
      - 212.8 µA
-     - 743 nA
+     - 1139 nA
      - 0.30001 V
      - 215.1 µA / 743 nA
    * - sf_hot
      - 204.5 µA
-     - 195 nA
+     - 300 nA
      - 0.30001 V
      - 206.9 µA / 135 nA
 
-The en-low figures of run A are averages over 50 to 55 µs after en falls, with vd = +10 mV held and vref from 100 Ω. The model's are DC operating points of the blocks with en low, so where the leakage nodes settle slowly they read lower. The bias is constant-gm, so the supply current follows IB. Most of the en-low current is leakage of the ML cascode branches, and no row limits it.
+The en-low figures of runs A and K are averages over 50 to 55 µs after en falls, with vd = +10 mV held and vref from 100 Ω. The model's are DC operating points of the blocks with en low, so where the leakage nodes settle slowly they read lower. The bias is constant-gm, so the supply current follows IB. Before the chopped-mode circuits most of the en-low current was leakage of the ML cascode branches. The split of the present circuit's en-low current was not measured, and no row limits it.
 
 Layout
 ------
 
-The amplifier is delivered as one GDS cell, bulsia (``make gds`` writes build/gds/bulsia.gds), 165.4 by 350.7 µm with its lower left corner at (−2, 0) µm. Every pin is a Metal4 track that ends at the left edge (x = −2 µm) with a 1 µm Metal4 pin shape and a label. Metal5 is used over the blocks for the wiring between them, so a chip may route over the cell on TopMetal1 and TopMetal2 only, except over the summer's cmim, which also uses TopMetal1.
+gm_core, summer and bias are drawn with the kit's PCells by their scripts in layout/ (``make gds`` writes each to build/gds/). No top cell is delivered yet. The drawings of gm_core and summer predate the chopped-mode parts (CH1 to CH3 and the vref resistors of CH2 in gm_core, CH4 in summer) and have no labelled shape for the ports p1, p2 and m1 (gm_core) and m1n and m2n (summer), so neither extracts nor matches its schematic. rrl, clkmon and chopclk are not drawn, and layout/bulsia.py, which places the blocks and wires the top level, is not run.
 
-.. list-table:: pins at the left edge (centre of the track)
-   :header-rows: 1
-
-   * - pin
-     - y
-     - track width
-   * - vss
-     - 121.0 µm
-     - 2.0 µm
-   * - en
-     - 123.0 µm
-     - 0.4 µm
-   * - out
-     - 130.2 µm
-     - 0.4 µm
-   * - vref
-     - 131.4 µm
-     - 0.4 µm
-   * - inn
-     - 132.6 µm
-     - 0.4 µm
-   * - inp
-     - 133.8 µm
-     - 0.4 µm
-   * - vdd
-     - 135.8 µm
-     - 2.0 µm
-
-.. list-table:: blocks
+.. list-table:: drawn blocks
    :header-rows: 1
 
    * - block
      - size
      - area
-   * - gm_core (both SSF cells and the divider)
+   * - gm_core (both SSF cells and the divider, without the chopped-mode parts)
      - 163.4 by 211.0 µm
      - 34,488 µm²
-   * - summer
+   * - summer (without CH4)
      - 69.0 by 118.0 µm
      - 8,146 µm²
    * - bias
      - 67.6 by 82.1 µm
      - 5,555 µm²
-   * - bulsia, whole
-     - 165.4 by 350.7 µm
-     - 58,008 µm²
 
-The kit's DRC deck finds no error in the whole cell and in each block, and LVS matches each against its schematic (runs B, H and I). Antenna and density rules were not run, and the cell holds no fill.
+The kit's DRC deck finds no error in each of the three blocks (runs B and I). LVS matches the bias against its schematic (run I) and fails on gm_core and summer. Antenna and density rules were not run, and no block holds fill.
 
 Runs
 ----
@@ -391,7 +360,7 @@ Runs
      - where
    * - A
      - ``signoff run signoff/bulsia.toml``
-     - CI; its rows at every corner with the three blocks extracted, the offset rows at 30 samples of each corner, the cmrr row at 30 samples of slow_cold
+     - CI, before the chopped-mode circuits; its rows at every corner with the three blocks extracted, the offset rows at 30 samples of each corner, the cmrr row at 30 samples of slow_cold
    * - B
      - ``signoff run signoff/gm_core.toml``
      - CI; DRC, LVS and the gain row of the drawn core, with summer and bias from their schematics
@@ -419,6 +388,9 @@ Runs
    * - J
      - ``make model_spread``
      - outside CI; the offset bench at 30 samples of each corner and vicm 0.3 and 0.45 V, and the cmrr bench at 30 samples of each corner, with the three blocks extracted; its samples and statistics are committed in model/params/spread
+   * - K
+     - ``signoff run signoff/bulsia.toml``
+     - CI, the present circuit; chop and clk low, gm_core, summer, rrl and clkmon from their schematics, chopclk's gate netlist on the kit's standard-cell SPICE, the bias extracted; the startup bench's figures
 
 The short benches were also run at the seven crossings of the ranges (``make crossings``, with sf and fs at 1.14 V, hot and cold) and start-up after four supply ramps with two vref sources (``make startup_ramps``), with the core extracted and summer and bias from their schematics, before those two were drawn. Every row held there. Their tables are in the design notes.
 
@@ -443,11 +415,11 @@ Typical curves
 
 .. figure:: bulsia_layout.png
 
-   The whole amplifier (165.4 by 350.7 µm, 58,008 µm²), from ``make picture``: the core on top, the summer and the bias below it, and the channel of Metal4 tracks between them, with the seven pins at its left edge.
+   The whole amplifier as drawn before the chopped mode (165.4 by 350.7 µm, seven pins), which is not delivered now: the core on top, the summer and the bias below it, and the channel of Metal4 tracks between them.
 
 .. figure:: gm_core_layout.png
 
-   The drawn core (163.4 by 211.0 µm, 34,488 µm²), from ``make picture``: the copy array at the bottom left, the cascodes, N units and drivers above it, the P units on top, and the resistor array on the right.
+   The drawn core without the chopped-mode parts (163.4 by 211.0 µm, 34,488 µm²), from ``make picture``: the copy array at the bottom left, the cascodes, N units and drivers above it, the P units on top, and the resistor array on the right.
 
 Real-number model
 -----------------
@@ -555,7 +527,7 @@ The parameter file has one ``name = value`` line for each parameter below, and `
      - 215.1 µA
      - 206.9 µA
    * - idd_off_a
-     - each block's own supply, en low
+     - each block's own supply, en low; the parameter files predate the chopped-mode circuits and read lower than the present circuit with en low (run K)
      - 56 nA
      - 4.8 nA
      - 743 nA

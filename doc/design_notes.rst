@@ -981,7 +981,7 @@ With chop high, CH1 chops inp and inn and CH2 chops fb and vref at the inputs of
      - MIM-coupled sense of out against vref into PMOS cascode sources, a demodulator of PMOS switches on m1n and m2n, an NMOS mirror chopped below its cascodes, a 1.35 pF integrator and a PMOS pair with a 2 µA tail that sources the correction into the input cell's ML drains; a timer holds the integrator at zero for about 1.3 µs after run rises
    * - clkmon
      - cells/clkmon.spice
-     - two capacitors, one reset while clk is high and one while it is low, each bled by 50 nA from vbn; alive falls about 2 µs after clk stops in either state, and while en is low
+     - two capacitors, one reset while clk is high and one while it is low, each bled by 50 nA from vbn; alive falls once clk stops in either state, about 2 µs later at tt, sooner at fast_hot and sf_hot and later at slow_cold, and while en is low
    * - chopclk
      - rtl/chopclk.sv, cells/chopclk.spice
      - synchroniser for chop's rising edge, ripple divider by 16, break-before-make p1/p2 and make-before-break m1/m2 from cross-coupled gates with delay cells; the gate netlist is written by ``make logic`` (Yosys)

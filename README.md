@@ -18,12 +18,12 @@ bulsia is an indirect-current-feedback instrumentation amplifier for IHP SG13G2 
 | --- | --- | --- |
 | vdd | supply | 1.14 to 1.26 V |
 | vss | supply | ground and substrate |
-| en | input | high enables; low powers down, and out rests at vref, held there by a switch and the divider; out stays within 0.1 to 0.5 V through both edges, and is valid (within 5 mV) 0.09 µs after en falls and 8.8 µs after it rises at the slowest corner |
+| en | input | high enables; low powers down, and out rests at vref, held there by a switch and the divider; out stays within 0.1 to 0.5 V through both edges, and is valid (within 5 mV) 0.09 µs after en falls and 12.7 µs after it rises at the slowest corner (sf_hot) |
 | inp, inn | input | differential input, 0.3 to 0.45 V common mode, ±15 mV |
 | vref | input | 0.3 V reference from a source of 100 Ω or less; it sinks or sources up to 2.25 µA through the divider, and a 100 Ω source raises the gain by 0.15 %; while en is low, and until the release timer runs out a few µs after en rises, out is switched to vref, so vref also takes the charge that out's load and the Miller capacitor return at each edge of en |
 | out | output | v(vref) + 10·(v(inp) − v(inn)), 0.15 to 0.45 V into 2 pF |
 | chop | input | high selects the chopped mode; its rising edge is synchronised to clk, and its falling edge returns the amplifier to the static mode at once; tie low for the static mode |
-| clk | input | chopping clock, 16 MHz ±10 %; fchop = clk/16; must run while chop is high, and the amplifier returns to the static mode about 2 µs after it stops; may be tied low while chop is low |
+| clk | input | chopping clock, 16 MHz ±10 %; fchop = clk/16; must run while chop is high, and the amplifier returns to the static mode after it stops, about 2 µs later at tt, sooner at fast_hot and sf_hot and later at slow_cold; may be tied low while chop is low |
 
 ## Results
 
@@ -61,7 +61,7 @@ With chop high, CH1 and CH2 chop the inputs of both cells at clk/16 (1 MHz), CH3
 | chop_function, vicm 0.3 V | 10.078 V/V | 9.5 to 10.5 V/V |
 | chop_gain_error, vicm 0.3 V | +0.78 % | ±1.5 % |
 | chop_offset, nominal devices, vicm 0.3 V | 8.0 µV | ±60 µV, mean ± 3σ of 10 samples (not run) |
-| chop_ripple, zero input, nominal devices, vicm 0.3 V | 2.91 mVpp | ≤ 1 mV (unmet) |
+| chop_ripple, nominal devices, vicm 0.3 V | 2.91 mVpp at zero input, 17 to 23 mVpp with full-scale input | ≤ 1 mV (unmet) |
 | chop_supply, vicm 0.3 V | 148.2 µA | ≤ 150 µA |
 
 Every unmet figure and every part not built yet stands in [signoff/pending](signoff/pending), which CI prints. The design, its layout, its measurements and the design failures met so far are in doc/design_notes.rst, and the reviews in doc/design_review.rst.
