@@ -337,10 +337,10 @@ gm_core, summer and bias are drawn with the kit's PCells by their scripts in lay
    * - block
      - size
      - area
-   * - gm_core (both SSF cells and the divider, without the chopped-mode parts)
+   * - gm_core (both SSF cells and the divider)
      - 163.4 by 211.0 µm
      - 34,488 µm²
-   * - summer (without CH4)
+   * - summer
      - 69.0 by 118.0 µm
      - 8,146 µm²
    * - bias

@@ -18,7 +18,7 @@ bulsia is an indirect-current-feedback instrumentation amplifier for IHP SG13G2 
 | --- | --- | --- |
 | vdd | supply | 1.14 to 1.26 V |
 | vss | supply | ground and substrate |
-| en | input | high enables; low powers down, and out rests at vref, held there by a switch and the divider; out stays within 0.1 to 0.5 V through both edges, and is valid (within 5 mV) 0.09 µs after en falls and 12.7 µs after it rises at the slowest corner (sf_hot) |
+| en | input | high enables; low powers down, and out rests at vref, held there by a switch and the divider; out stays within 0.1 to 0.5 V through both edges, and is valid (within 5 mV) 0.09 µs after en falls and 12.7 µs after it rises at the slowest corner (sf_hot), in the startup bench of the run below |
 | inp, inn | input | differential input, 0.3 to 0.45 V common mode, ±15 mV |
 | vref | input | 0.3 V reference from a source of 100 Ω or less; it sinks or sources up to 2.25 µA through the divider, and a 100 Ω source raises the gain by 0.15 %; while en is low, and until the release timer runs out a few µs after en rises, out is switched to vref, so vref also takes the charge that out's load and the Miller capacitor return at each edge of en |
 | out | output | v(vref) + 10·(v(inp) − v(inn)), 0.15 to 0.45 V into 2 pF |
