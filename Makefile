@@ -5,7 +5,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := gm_core summer bias
 BENCHES := function gain cmrr offset ac loop ssf startup thd supply headroom noise
 CROSSINGS := ss_cold_low_bcs,ff_hot_low,tt_bcs,tt_wcs,sf_cold_low,fs_hot_low,fs_cold_low
-KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout KLAYOUT_HOME=$(CURDIR)/build/klayout
+# the kit's pcell library writes and then deletes one fixed file in the temp folder as each klayout starts,
+# so klayouts of two checkouts that start together (signoff's fault builds) get a temp folder each
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout KLAYOUT_HOME=$(CURDIR)/build/klayout TMPDIR=$(CURDIR)/build/klayout/tmp
 
 .PHONY: setup gds layout rules picture typical test unit model_test model_records model_params model_spread signoff pending cmrr_200 crossings startup_ramps plots noise_split logic logic_test chopped
 
@@ -15,7 +17,7 @@ setup:
 # layout/bulsia.py, which places the blocks' GDS in the top level, is not run while the blocks lack
 # the chopped-mode parts, because it wires every port of their schematics
 gds: setup
-	@mkdir -p build/gds build/klayout
+	@mkdir -p build/gds build/klayout/tmp
 	@for cell in $(BLOCKS); do \
 	  echo "$(KLAYOUT_ENV) klayout -zz -r layout/$$cell.py"; \
 	  $(KLAYOUT_ENV) klayout -zz -r layout/$$cell.py || exit 1; \

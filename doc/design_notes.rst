@@ -1148,3 +1148,6 @@ Chopped mirror charge into sb
 Gate netlist in ngspice
    With chopclk's gate netlist in the amplifier, transients stopped with a timestep too small and the cmrr sweep found no operating point at slow_cold. The static benches now use klu and 1 TΩ shunts (trtol 1 in the startup decks, gmin 1e-15 in the model bench), and the chopped ones gear, gmin 1e-15 and trtol 1. The cmrr row and the noise stretch row at slow_cold are still open (Chopped mode, Simulation with the gate netlist).
 
+
+PCell library's temp file shared between builds
+   In one CI run the planted miller_cap_small fault failed to build, with no catch: its ``make gds`` stopped as KLayout started, because /tmp/bondpad_code_pre.py was missing (``bash .ci/run`` in a fresh clone, report of signoff/bulsia.toml). The kit's PCell library writes that file to the temp folder, loads it and deletes it each time KLayout starts, and signoff built the amplifier's two faults at the same time (the other build ended 7 s later), so one KLayout deleted the other's file. ``make gds`` now gives each checkout's KLayout a temp folder of its own, build/klayout/tmp. The GDS of every block is unchanged byte for byte.
