@@ -88,7 +88,7 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with OSDI, KL
 | `make picture` | redraws doc/gm_core_layout.png and doc/bulsia_layout.png from the built GDS |
 | `make cmrr_200`, `make crossings`, `make startup_ramps` | the runs outside CI: CMRR over 200 samples, the short benches at the seven crossings, and start-up from four supply ramps with two vref sources at every corner and crossing; each writes to build/runs/ |
 
-One offset run (one mismatch sample, two DC points of the whole amplifier with the chopping circuits present) takes about 8 s of one core, and one chopped run of 24 µs about 50 minutes. The whole of CI (`bash .ci/run`, with `signoff run` on the five configurations, the gain and offset rows over 30 samples at four corners and both common modes, the cmrr row over 30 samples, the model bench and the planted faults) passed in 25 min 51 s on 8 cores (10,585 CPU-seconds, 176 CPU-minutes) in a fresh clone with an empty HOME. That is over the 120 CPU-minutes that CI must keep to, and stands on the pending list.
+One offset run (one mismatch sample, two DC points of the whole amplifier with the chopping circuits present) takes about 8 s of one core, and one chopped run of 24 µs about 50 minutes. The whole of CI (`bash .ci/run`, with `signoff run` on the five configurations, the gain and offset rows over 30 samples at four corners and both common modes, the cmrr row over 30 samples, the model bench and the planted faults) passed on f9a5461 in 20 min 1 s on 8 cores (7,941 CPU-seconds, 132 CPU-minutes) in a fresh clone with an empty HOME, and on 3da6981, with the same circuits, in 17 min 57 s (7,094 CPU-seconds, 118 CPU-minutes). The larger figure is over the 120 CPU-minutes that CI must keep to, and stands on the pending list.
 
 ## Layout of the repository
 
